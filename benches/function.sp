@@ -1,0 +1,31 @@
+ENSIL amplifies a 2.44 GHz tone after a cold start
+.include ../spice/ensil_lna.spice
+
+* supply ramp from zero in 1 us
+vdd VDD 0 dc 0 pwl(0 0 1u {vdd})
+xlna VDD 0 RFIN OUT ensil_lna
+
+* -40 dBm available from 50 ohm (3.162 mV), from 4.9 us
+vin P1 0 dc 0 sin(0 6.3246m 2.44e9 4.9u)
+rsource P1 RFIN 50
+xesdp VDD RFIN 0 diodevdd_2kv
+xesdn VDD RFIN 0 diodevss_2kv
+
+* mixer input
+cload OUT 0 200f
+rload OUT 0 2k
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 5u 4.98u
+wrdata tone.txt v(out)
+
+* headroom of M1 and M3
+meas tran drain_m1 find v(xlna.xamp.xrf.xcore.x) at=4.99u
+meas tran source_m1 find v(xlna.src) at=4.99u
+let vds_m1_v = drain_m1 - source_m1
+print vds_m1_v
+meas tran vds_m3_v find v(xlna.xamp.xrf.xout.d3) at=4.99u
+.endc
+.end

@@ -1,0 +1,8 @@
+outer = 220.0
+width = 10.0
+spacing = 2.0
+layer = "TopMetal2"
+height = 766.0
+
+[stack]
+process = "sg13g2"

@@ -1,0 +1,127 @@
+# Coils
+
+The gate, source and drain coils of ENSIL are square spirals on TopMetal2, each with TopMetal1 shunting its turns. They are not drawn in the amplifier's layout. The Python package spiral computes each coil from its geometry with the closed-form distributed method of Krafesik and Dawson ("A closed-form expression for representing the distributed nature of the spiral inductor"), adds the silicon substrate after Niknejad and Meyer ("Analysis and optimization of monolithic inductors and transformers for RF ICs", Figure 5), and fits a lumped subcircuit that ngspice can simulate at every corner.
+
+## Method
+
+The spiral is cut into one straight segment per side. The first segment starts at the outer edge, where the lead arrives, and each later pair of segments is one pitch shorter than the pair before.
+
+Each segment's self-inductance comes from Grover's formula for a filament (equation 1 of Krafesik and Dawson) at the self-GMD 0.2235 (w + t) of its cross-section (equation 3). Every pair of parallel segments adds a mutual inductance. The tool evaluates the Neumann integral of two parallel filaments at their true axial offsets, which is Greenhouse's signed sum of equation 1 over the overlapping and overhanging lengths, and it takes the geometric mean distance of two strips (equation 2) in place of their centre distance. Segments that carry current in opposite directions give negative mutuals. The ground plane is replaced by an image spiral at twice the height with the opposite current, and the mutual of every segment with every image segment is subtracted.
+
+Each mutual, including those with the image, is weighted by cos(beta d), where d is the path length between the two segments' centres and beta follows from the quasi-static effective permittivity of a single microstrip of the coil's width. This lowers the series inductance as the frequency rises.
+
+Line capacitances use the closed form of Garg and Bahl for coupled microstrip, split into plate, outer-fringe, inner-fringe and gap terms. A segment with turns on both sides takes the even-mode capacitance of a middle line, and a segment of the outer or inner turn that of an end line. The gap term carries a parallel-plate sidewall part, because the top metals are thicker than the turn spacing. The coupling to the turn outside and inside a segment is (Co - Ce) / 2 per gap over their common run. Following the paper, a segment's effective capacitance is |Cg + sum Cc (1 - exp(-j beta d))| over its neighbours, and the segments of the first and second half of the path length are lumped into the arm at P1 and P2.
+
+On SG13G2 the arm capacitance is the oxide capacitance to the silicon surface. Each arm continues into the substrate through a resistance and capacitance in parallel, from the spreading resistance of a disc with the coil's outer area, rho / (4 a), shared between the two arms. The capacitance follows from the same geometry as epsilon_si rho / R.
+
+The series resistance is the internal impedance of a strip fed from both faces, (1 + j) rho / (2 w delta) coth((1 + j) t / (2 delta)), per layer, with TopMetal2 and TopMetal1 in parallel when the shunt is on. Its resistance and the fall of its internal reactance with frequency enter the series branch.
+
+The pi model is computed at 240 frequencies on a 10 MHz grid up to the larger of twice the self-resonance and 20 GHz. Self-resonance is where the admittance into P1, with P2 grounded, turns capacitive. The two-port is written as Touchstone (S, real and imaginary, 50 ohm, SUB as reference).
+
+## Lumped subcircuit
+
+The fitted subcircuit is a T of two series halves with a shunt branch at the middle node, two end arms, and a bridging capacitance from P1 to P2. The middle node reproduces the fall of inductance and the rise of arm capacitance that the phase lag causes, which a single pi with a bridge cannot follow. Each half holds one branch of the skin ladder (R in parallel with L). Every shunt branch is a capacitance in series with a substrate resistance and capacitance in parallel. The substrate path of each branch takes the share of the coil's own substrate path that its capacitance takes of the total, with one fitted scale, so its time constant stays that of the silicon.
+
+The values are fitted by least squares to the S-parameters over the whole sweep and to the input impedance below self-resonance, with extra weight below 5 GHz. Up to three passes are made, each weighting up the frequencies with the largest S error, and the pass furthest inside the limits is kept. Every element value must be positive, and the fit is then checked for passivity (Hermitian part of Y positive semidefinite, largest singular value of S at most 1) from 1 MHz to twice the end of the sweep. The tool stops with an error when the fit is not passive or misses one of these limits:
+
+| Quantity | Limit |
+|---|---|
+| largest \|S fitted - S computed\| over the sweep, 50 ohm | 0.05 |
+| L at 2.44 GHz, P2 grounded | 2% |
+| Q at 2.44 GHz, P2 grounded | 5% |
+
+| Port | Connection |
+|---|---|
+| P1 | outer end of the spiral |
+| P2 | inner end of the spiral |
+| SUB | substrate tie, connected to VSS in the amplifier |
+
+The metal resistances of the subcircuit are expressions of the global parameters rsh_tm2 and rsh_tm1 (ohm per square), which the subcircuit does not define. Every deck that includes it must set both with .param. A TopMetal2 coil with a shunt scales its resistors with the parallel sheet resistance of the two layers, and takes tc1 as the conductance-weighted mean of the two coefficients about 27 C. The substrate resistors do not scale.
+
+| Corner | rsh_tm2 | rsh_tm1 |
+|---|---|---|
+| tt | 0.011 | 0.018 |
+| slow | 0.0145 | 0.021 |
+| fast | 0.0075 | 0.015 |
+
+| Layer | Temperature coefficient |
+|---|---|
+| TopMetal2 | 3800 ppm/K |
+| TopMetal1 | 3700 ppm/K |
+
+The subcircuit holds only R, L and C elements. Note that scaling every fitted resistor with the sheet resistance keeps the skin-effect corner in step with the resistivity, but the resistance far above that corner then scales linearly rather than with its square root. At 2.44 GHz the skin effect adds about 4% to the TopMetal2 resistance, so the difference there is small.
+
+## Coil files
+
+A coil is a TOML file whose name (without .toml) becomes the subcircuit name. Lengths are in um.
+
+| Key | Meaning |
+|---|---|
+| outer | outer size of the square, edge to edge |
+| width | line width |
+| spacing | space between turns |
+| turns | number of turns, a multiple of 0.25 and at least 1 |
+| layer | TopMetal2 or TopMetal1 on sg13g2, metal on a dielectric stack |
+| height | height of the coil above the ground plane |
+| stack.process | sg13g2 or dielectric |
+| stack.shunt | sg13g2 only, TopMetal1 under the TopMetal2 turns (default false) |
+| stack.resistivity | sg13g2 only, substrate resistivity in ohm cm (default 50) |
+| stack.permittivity | dielectric only, relative permittivity of the substrate |
+| stack.thickness | dielectric only, metal thickness |
+| stack.conductivity | dielectric only, metal conductivity in S/m |
+
+Every key is required unless a default is given. An unknown key or layer, a missing key, a value that is not a positive number, a width or spacing below the layer's rule, or turns that do not fit the outer size are refused with a one-line message on stderr (`spiral: error: ...`) and a non-zero exit, and no file is written. The turns fit when the innermost segment, less one width, is at least one pitch long.
+
+On sg13g2 the stack is taken from the SG13G2 Process Specification (sections "Layer Thickness Values" and "Resistances, Line Width Deltas, Temperature Coefficients") and the SG13G2 Layout Rules (sections "TopMetal1", "TopMetal2" and "Inductors"):
+
+| Quantity | Value |
+|---|---|
+| TopMetal2 bottom above silicon, thickness | 11.23 um (with 0.4 um field oxide), 3.0 um |
+| TopMetal1 bottom above silicon, thickness | 6.43 um, 2.0 um |
+| dielectric | 4.1 |
+| TopMetal2 minimum width and space | 2.0 um, 2.0 um |
+| TopMetal1 minimum width and space | 1.64 um, 1.64 um |
+| substrate | 50 ohm cm, 750 um |
+
+The wide-line space of TopMetal2 (5 um beside lines over 5 um wide) is not checked inside the IND layer that marks an inductor, so the tool applies only the minimum space. With the shunt, the conductor is taken as one strip from the bottom of TopMetal1 to the top of TopMetal2 for the self-GMD, the sidewall coupling and the line height. The backside is the ground plane, 766 um below TopMetal2, so the image lowers the inductance of the ENSIL coils by under 1%.
+
+## Command line
+
+| Command | Result |
+|---|---|
+| `python3 -m spiral build coils/NAME.toml --out build/coils` | writes NAME.spice and NAME.s2p and prints L, Q, R and self-resonance at 2.44 GHz and the fit's largest S error |
+| `python3 -m spiral bench coils/NAME.toml [--runs N]` | prints the mean time of one sweep and fit |
+
+`make coils` builds the three coils and `make bench-coils` times coil_lg.
+
+## ENSIL coils
+
+Figures at 2.44 GHz at the typical corner and 27 C, from the computed two-port with P2 grounded (L = Im(1/Y11)/omega, R = Re(1/Y11), Q = -Im(Y11)/Re(Y11)), as printed by `make coils`:
+
+| Coil | Outer, width, spacing, turns | L | Q | R | Self-resonance | Fit error in S |
+|---|---|---|---|---|---|---|
+| coil_lg | 220, 10, 2 um, 5.75 | 6.459 nH | 16.7 | 5.94 ohm | 14.37 GHz | 0.0215 to 28.8 GHz |
+| coil_ls | 210, 24, 2 um, 1.5 | 0.705 nH | 32.5 | 0.33 ohm | 45.94 GHz | 0.0311 to 93.6 GHz |
+| coil_ld | 250, 16, 2 um, 3.5 | 3.434 nH | 23.3 | 2.26 ohm | 18.50 GHz | 0.0222 to 38.4 GHz |
+
+R includes the loss of the P1 arm into the substrate, which is more than half of it for coil_lg. The metal alone (the series branch, Re(-1/Y12)) is 2.46, 0.30 and 1.15 ohm. The geometries came from a sweep of outer size, width, spacing and turns for the highest Q at the target inductance, with the inner opening kept to at least 0.4 of the outer size, because the model has no proximity loss in the inner turns.
+
+## Limits of the model
+
+The underpass that brings P2 out of the spiral, the leads and their crossing capacitance are not modelled, so the fitted bridging capacitance stays near zero. The model has no current crowding from neighbouring turns and no eddy current in the substrate. The epitaxial layer is not modelled separately. The closed form is stated by its authors to hold to twice self-resonance, and the sweep of a coil that resonates below 10 GHz reaches 20 GHz anyway, for the stability analysis. Inductor B of the paper (self-resonance near 1.9 GHz) cannot be fitted that far and its build stops with an error.
+
+## Verification
+
+The tests in tests/test_spiral_paper.py type in the worked example for inductor B (section "Some example calculations") and part of Table 1.
+
+| Figure | Published | Tolerance and reason |
+|---|---|---|
+| self-GMD | 4.6935 um | rounding only |
+| segment self-inductance | 0.8063 nH | listed miss, equation 1 gives 0.664 nH for 705 um and 4.6935 um |
+| GMD of segments 1 and 5 | 38.90 um | 1%, equation 2 gives 39.13 um |
+| partial mutuals | 0.3550, 0.00156 nH | four and three printed digits |
+| mutual of segments 1 and 5 | 0.3535 nH | four printed digits |
+| totals with and without the plane | 23.52, 25.38 nH | 1%, the paper names only two segment lengths and uses 1 um metal in its example but 1.3 um in Figure 4 |
+| phase-weighted L at 0.25, 2.0, 3.0 GHz | Table 1 | 5%, the paper's effective permittivity is not given and its own agreement with measurement is 5% to self-resonance |
+
+The tool reproduces the totals as 23.60 and 25.46 nH. tests/test_spiral_fit.py runs ngspice on the three fitted subcircuits and holds their S-parameters at 0.5, 2.44, 5, 10, 15 and 20 GHz to the computed two-port within the fit limit of 0.05, checks passivity to 20 GHz, and checks the DC resistance of coil_lg in ngspice at tt and 27 C, slow and 125 C, and fast and -40 C against the computed one within 2%. tests/test_spiral_input.py holds one file per refused input in tests/cases/coils/.
