@@ -8,10 +8,13 @@ CELLS := ensil_iref ensil_bias ensil_core ensil_out
 all: coils netlists
 
 # coil subcircuits
-coils: $(COILS:%=$(BUILD)/coils/%.spice)
+coils: $(COILS:%=$(BUILD)/coils/%.spice) $(BUILD)/coils/ensil_coils.spice
 
 $(BUILD)/coils/%.spice: coils/%.toml $(wildcard spiral/*.py)
 	$(PYTHON) -m spiral build $< --out $(BUILD)/coils
+
+$(BUILD)/coils/ensil_coils.spice: coils/placement.toml $(COILS:%=coils/%.toml) $(wildcard spiral/*.py)
+	$(PYTHON) -m spiral couple coils/placement.toml --out $(BUILD)/coils
 
 bench-coils:
 	$(PYTHON) -m spiral bench coils/coil_lg.toml

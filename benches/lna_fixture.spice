@@ -3,10 +3,8 @@
 
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 xamp VDD 0 GIN SRC DRN OUT ensil_amp
-xlg RFIN GIN 0 coil_lg
 vm1 SRC SRCL 0
-xls SRCL 0 0 coil_ls
-xld VDD DRN 0 coil_ld
+xcoils RFIN GIN SRCL 0 VDD DRN ensil_coils
 
 * pad ring
 xesdp VDD RFIN 0 diodevdd_2kv

@@ -3,7 +3,5 @@
 
 .subckt ensil_lna VDD VSS RFIN OUT
 xamp VDD VSS GIN SRC DRN OUT ensil_amp
-xlg RFIN GIN VSS coil_lg
-xls SRC VSS VSS coil_ls
-xld VDD DRN VSS coil_ld
+xcoils RFIN GIN SRC VSS VDD DRN ensil_coils
 .ends ensil_lna

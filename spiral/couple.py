@@ -6,7 +6,7 @@ import numpy as np
 
 from .coupling import Pair
 from .fit import DESIGN_FREQUENCY
-from .netlist import element_lines, elements, header, metal_scale
+from .netlist import describe, element_lines, elements, metal_scale
 from .placement import GROUND, load_placement
 from .sweep import STABILITY_END, FitError, characterise, check
 
@@ -116,7 +116,11 @@ class Coupled:
         return incidence.T @ z @ incidence
 
     def passive(self, end=STABILITY_END):
-        """First frequency up to twice the end where the model gives power, or None."""
+        """First frequency up to twice the end where the model gives power, or None.
+
+        Returns 0 when the inductance matrix is not positive definite, because the model
+        then gives power at some frequency whatever the sweep shows.
+        """
         if np.linalg.eigvalsh(self.network()[5]).min() <= 0:
             return 0.0
         frequency = np.geomspace(1e6, 2 * end, 1000)
@@ -148,6 +152,8 @@ def couple(path):
 
     coupled = Coupled(placement, results, couplings)
     failing = coupled.passive()
+    if failing == 0:
+        raise FitError(f"{NAME}: the inductance matrix with the mutuals is not positive definite")
     if failing is not None:
         raise FitError(f"{NAME}: the coupled model is not passive at {failing / 1e9:.3g} GHz")
 
@@ -181,8 +187,7 @@ def subcircuit(coupled, source):
     lines.append(f".subckt {NAME} {' '.join(PORTS)}")
 
     for name, result in coupled.results.items():
-        lines.append("")
-        lines += header(result, source, "couple")[:1]
+        lines += ["", f"* {name}: {describe(result.spiral.coil)}"]
         lines += element_lines(result, coupled.suffix(name), coupled.ports(name))
 
     lines += ["", "* mutual of the first (a) and second (b) half of each path"]

@@ -47,7 +47,8 @@ def test_bad_coil_is_refused(case, tmp_path):
 
 
 def test_every_bad_case_has_a_file():
-    files = {path.stem for path in CASES.glob("*.toml")} - {"inductor_b"}
+    files = {path.stem for path in CASES.glob("*.toml")
+             if not path.stem.startswith("placement_")} - {"inductor_b"}
     assert files == set(BAD)
 
 

@@ -1,0 +1,19 @@
+[block]
+x = 0.0
+y = 0.0
+width = 200.0
+height = 150.0
+
+[coil_lg]
+file = "../../../coils/coil_lg.toml"
+x = -240.0
+y = 0.0
+rotation = 90
+winding = "clockwise"
+
+[coil_ls]
+file = "../../../coils/coil_ls.toml"
+x = 0.0
+y = -262.5
+rotation = 90
+winding = "counterclockwise"

@@ -91,6 +91,7 @@ The wide-line space of TopMetal2 (5 um beside lines over 5 um wide) is not check
 |---|---|
 | `python3 -m spiral build coils/NAME.toml --out build/coils` | writes NAME.spice and NAME.s2p and prints L, Q, R and self-resonance at 2.44 GHz and the fit's largest S error |
 | `python3 -m spiral bench coils/NAME.toml [--runs N]` | prints the mean time of one sweep and fit |
+| `python3 -m spiral couple coils/placement.toml --out build/coils` | writes ensil_coils.spice, the three coils with their mutual inductances, and prints M and k of each pair at 2.44 GHz |
 
 `make coils` builds the three coils and `make bench-coils` times coil_lg.
 
@@ -101,14 +102,61 @@ Figures at 2.44 GHz at the typical corner and 27 C, from the computed two-port w
 | Coil | Outer, width, spacing, turns | L | Q | R | Self-resonance | Fit error in S |
 |---|---|---|---|---|---|---|
 | coil_lg | 220, 10, 2 um, 5.75 | 6.459 nH | 16.7 | 5.94 ohm | 14.37 GHz | 0.0215 to 28.8 GHz |
-| coil_ls | 210, 24, 2 um, 1.5 | 0.705 nH | 32.5 | 0.33 ohm | 45.94 GHz | 0.0311 to 93.6 GHz |
+| coil_ls | 225, 24, 2 um, 2.5 | 1.354 nH | 33.4 | 0.62 ohm | 31.20 GHz | 0.0231 to 62.4 GHz |
 | coil_ld | 250, 16, 2 um, 3.5 | 3.434 nH | 23.3 | 2.26 ohm | 18.50 GHz | 0.0222 to 38.4 GHz |
 
-R includes the loss of the P1 arm into the substrate, which is more than half of it for coil_lg. The metal alone (the series branch, Re(-1/Y12)) is 2.46, 0.30 and 1.15 ohm. The geometries came from a sweep of outer size, width, spacing and turns for the highest Q at the target inductance, with the inner opening kept to at least 0.4 of the outer size, because the model has no proximity loss in the inner turns.
+R includes the loss of the P1 arm into the substrate, which is more than half of it for coil_lg. The metal alone (the series branch, Re(-1/Y12)) is 2.46, 0.47 and 1.15 ohm. The geometries came from a sweep of outer size, width, spacing and turns for the highest Q at the target inductance, with the inner opening kept to at least 0.4 of the outer size, because the model has no proximity loss in the inner turns.
+
+## Coupling and placement
+
+The three coils sit side by side on the die, around the transistor block, and couple magnetically. The mutual inductance of two coils is computed exactly as a coil's own. Every pair of parallel segments, one from each coil, adds its signed Neumann integral at the geometric mean distance of the two strips, the image of the second coil at the sum of the two heights is subtracted, and each term is weighted by cos(beta_a p_a - beta_b p_b), where p is the path length from the segment's centre back to its own coil's P1. Between coils the GMD is that of two thin strips of unequal width in its exact form, which equals Grover's series for equal widths and also holds for collinear sides. M is positive when currents from P1 to P2 in both coils link in the same sense. k is M over the geometric mean of the two series inductances at 2.44 GHz.
+
+The placement file (coils/placement.toml) gives the transistor block and, for each coil, its file and the following keys, in um with the origin at the block's centre:
+
+| Key | Meaning |
+|---|---|
+| block.x, block.y, block.width, block.height | centre and size of the transistor block |
+| file | coil file, relative to the placement file, whose name must be the table's |
+| x, y | centre of the coil |
+| rotation | 0, 90, 180 or 270 degrees, counterclockwise about the centre |
+| winding | clockwise or counterclockwise, seen from above, from P1 to P2 |
+
+At rotation 0 a clockwise coil has P1 at its upper left corner, entering the top side from the left, and a counterclockwise coil is its mirror image with P1 at the upper right corner. The tables coil_lg, coil_ls and coil_ld must all be there and no other key is allowed. Every coil's outline must be at least 30 um from the block and from every other coil. A file that breaks one of these rules is refused with a one-line message and nothing is written.
+
+`spiral couple` fits each coil as `spiral build` does and writes build/coils/ensil_coils.spice, generated and not to be edited:
+
+| Port | Connection |
+|---|---|
+| RFIN, GIN | P1 and P2 of coil_lg |
+| SRC, VSS | P1 and P2 of coil_ls |
+| VDD, DRN | P1 and P2 of coil_ld |
+| VSS | also SUB of every coil |
+
+The subcircuit holds the three fitted networks unchanged, with every element and inner node suffixed by _lg, _ls or _ld. Each pair's mutual is split over the first and second half of each path, like the segment capacitances, and the four parts couple the series inductors la and lb of the two coils through K elements, so the K mutuals of a pair add up to the computed M at 2.44 GHz. The skin-branch inductors are not coupled. The tool then checks that the inductance matrix with the mutuals is positive definite and that the Hermitian part of the five-port admittance to VSS has no negative eigenvalue from 1 MHz to 40 GHz, and stops with an error otherwise. It prints M and k of each pair and the mutual between the terminals of the combined model at 2.44 GHz, which the arm capacitances raise by a few percent, as they raise each coil's own L.
+
+### ENSIL floor plan
+
+The transistor block (200 by 150 um) has GIN on its left edge, SRC on its lower edge and DRN on its right edge. coil_lg and coil_ld are centred on its height, left and right of it, so that the underpasses from their inner ends run straight to GIN and DRN. coil_ls is centred below it, 75 um down, because its upper corners must clear the lower corners of coil_lg and coil_ld by 30 um.
+
+| Coil | Centre | Rotation, winding | P1 lead |
+|---|---|---|---|
+| coil_lg | (-240, 0) um | 90, clockwise | from below at the lower left corner |
+| coil_ls | (0, -262.5) um | 90, counterclockwise | from above at the upper left corner |
+| coil_ld | (255, 0) um | 0, clockwise | from the left at the upper left corner |
+
+| Pair | M at 2.44 GHz | k | Terminal M of the model |
+|---|---|---|---|
+| coil_lg, coil_ls | 22.99 pH | 0.0080 | 23.51 pH |
+| coil_lg, coil_ld | -0.40 pH | -0.0001 | -0.41 pH |
+| coil_ls, coil_ld | 1.58 pH | 0.0007 | 1.59 pH |
+
+The current in coil_ld is nearly opposite to the input current and about ten times larger (-9.3 + j2.4 times it at 2.44 GHz and tt, from the change of the input impedance with 50 pH between coil_lg and coil_ld). A mutual M between coil_ld and the gate loop (coil_lg or coil_ls) therefore adds about -j9.3 omega M - 2.4 omega M in series with the input, so a positive M moves the input resonance up and lowers the input resistance. At tt the match of the uncoupled amplifier is best at 2.47 GHz, so a positive M is the harmful sign there. In the ac testbench at tt, +20 pH between coil_lg and coil_ld raised the worst S11 in the band from -21.5 to -20.2 dB and -20 pH lowered it to -23.3 dB. The winding and rotation of coil_ld were chosen to make its mutual with coil_lg negative and both its mutuals with the gate loop small. coil_lg and coil_ls are wound in opposite senses, so their mutual is positive and adds omega_T M to the input resistance, like a little more source inductance. With this placement the worst S11 in the band came out 0.1 to 0.9 dB better than with uncoupled coils over the five corners, and the gain 0.05 to 0.07 dB lower.
+
+Rotation matters as much as the winding sense. The path of an open spiral runs from its outer corner to its centre, and that net displacement couples with the other coils' displacements and falls off far more slowly than the coupling of the turns. Over the 64 combinations of rotation and winding of coil_lg and coil_ld, their mutual across the block ranged from -44 to +42 pH. The chosen rotations make the displacement of coil_lg perpendicular to those of coil_ls and coil_ld. The leads and underpasses that close each path are not in the sum, so the figures hold only for leads that run as the table describes.
 
 ## Limits of the model
 
-The underpass that brings P2 out of the spiral, the leads and their crossing capacitance are not modelled, so the fitted bridging capacitance stays near zero. The model has no current crowding from neighbouring turns and no eddy current in the substrate. The epitaxial layer is not modelled separately. The closed form is stated by its authors to hold to twice self-resonance, and the sweep of a coil that resonates below 10 GHz reaches 20 GHz anyway, for the stability analysis. Inductor B of the paper (self-resonance near 1.9 GHz) cannot be fitted that far and its build stops with an error.
+The underpass that brings P2 out of the spiral, the leads and their crossing capacitance are not modelled, so the fitted bridging capacitance stays near zero. For the same reason the mutual between two coils leaves out the leads, and the electric coupling between coils through the oxide and the substrate is not modelled at all. The model has no current crowding from neighbouring turns and no eddy current in the substrate. The epitaxial layer is not modelled separately. The closed form is stated by its authors to hold to twice self-resonance, and the sweep of a coil that resonates below 10 GHz reaches 20 GHz anyway, for the stability analysis. Inductor B of the paper (self-resonance near 1.9 GHz) cannot be fitted that far and its build stops with an error.
 
 ## Verification
 
@@ -124,4 +172,13 @@ The tests in tests/test_spiral_paper.py type in the worked example for inductor 
 | totals with and without the plane | 23.52, 25.38 nH | 1%, the paper names only two segment lengths and uses 1 um metal in its example but 1.3 um in Figure 4 |
 | phase-weighted L at 0.25, 2.0, 3.0 GHz | Table 1 | 5%, the paper's effective permittivity is not given and its own agreement with measurement is 5% to self-resonance |
 
-The tool reproduces the totals as 23.60 and 25.46 nH. tests/test_spiral_fit.py runs ngspice on the three fitted subcircuits and holds their S-parameters at 0.5, 2.44, 5, 10, 15 and 20 GHz to the computed two-port within the fit limit of 0.05, checks passivity to 20 GHz, and checks the DC resistance of coil_lg in ngspice at tt and 27 C, slow and 125 C, and fast and -40 C against the computed one within 2%. tests/test_spiral_input.py holds one file per refused input in tests/cases/coils/.
+The tool reproduces the totals as 23.60 and 25.46 nH. tests/test_spiral_fit.py runs ngspice on the three fitted subcircuits and holds their S-parameters at 0.5, 2.44, 5, 10, 15 and 20 GHz to the computed two-port within the fit limit of 0.05, checks passivity to 20 GHz, and checks the DC resistance of coil_lg in ngspice at tt and 27 C, slow and 125 C, and fast and -40 C against the computed one within 2%. tests/test_spiral_input.py holds one file per refused input in tests/cases/coils/. tests/test_spiral_coupling.py holds the coupling to known answers:
+
+| Case | Known answer | Tolerance and reason |
+|---|---|---|
+| two parallel filaments, 1000 um long, 100 um apart | 0.41865 nH from Grover's closed form | five typed digits |
+| two coaxial squares, 100 um side, 50 um apart | 32.228 pH from Grover's closed form | five typed digits |
+| two coplanar squares, 100 um side, centres 150 um apart | direct midpoint sum of the Neumann integral | 0.3%, the sum and the 0.1 um strip width |
+| coil_lg beside coil_ld, 30 um apart, the second wound either way | opposite signs | magnitudes within 5%, because mirroring also moves the open end of the outer turn |
+
+The same file checks that M(a, b) equals M(b, a), that |M| falls from 30 um to 1.9 mm, that the placement's model is passive to 20 GHz and that a mutual above the geometric mean of two inductances is caught. It runs ngspice on ensil_coils.spice with five 50 ohm ports and requires the admittance computed by the tool within 1e-4 and no singular value of S above 1 at 0.5 to 20 GHz, which also checks the sign of every K element. One file per refused placement is in tests/cases/coils/ (placement_*.toml).
