@@ -51,13 +51,13 @@ STACK_KEYS = {
 }
 
 
-def _number(table, key, where):
+def _number(table, key, where, positive=True):
     if key not in table:
         raise CoilError(f"{where}: missing key '{key}'")
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise CoilError(f"{where}: '{key}' must be a number, not {value!r}")
-    if not value > 0:
+    if positive and not value > 0:
         raise CoilError(f"{where}: '{key}' must be positive, not {value}")
     return float(value)
 
@@ -68,17 +68,20 @@ def _check_keys(table, allowed, where):
         raise CoilError(f"{where}: unknown key '{unknown[0]}'")
 
 
-def load(path):
+def read_toml(path):
     path = Path(path)
-    where = path.name
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
-        raise CoilError(f"{where}: no such file") from None
+        raise CoilError(f"{path.name}: no such file") from None
     except tomllib.TOMLDecodeError as error:
-        raise CoilError(f"{where}: {error}") from None
-    return parse(data, path.stem, where)
+        raise CoilError(f"{path.name}: {error}") from None
+
+
+def load(path):
+    path = Path(path)
+    return parse(read_toml(path), path.stem, path.name)
 
 
 def parse(data, name, where=None):

@@ -1,10 +1,10 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .coil import CoilError, load
+from .coil import CoilError, _check_keys, load, read_toml
+from .coil import _number as _any_number
 
 # coil, P1 net and P2 net of the combined subcircuit
 CONNECTIONS = {
@@ -60,32 +60,15 @@ class Placement:
 
 
 def _number(table, key, where):
-    if key not in table:
-        raise CoilError(f"{where}: missing key '{key}'")
-    value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise CoilError(f"{where}: '{key}' must be a number, not {value!r}")
-    return float(value)
-
-
-def _unknown(table, allowed, where):
-    unknown = sorted(set(table) - set(allowed))
-    if unknown:
-        raise CoilError(f"{where}: unknown key '{unknown[0]}'")
+    return _any_number(table, key, where, positive=False)
 
 
 def load_placement(path):
     path = Path(path)
     name = path.name
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CoilError(f"{name}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CoilError(f"{name}: {error}") from None
+    data = read_toml(path)
 
-    _unknown(data, {"block", *CONNECTIONS}, name)
+    _check_keys(data, {"block", *CONNECTIONS}, name)
     if "block" not in data:
         raise CoilError(f"{name}: missing table [block]")
     for coil in CONNECTIONS:
@@ -94,7 +77,7 @@ def load_placement(path):
 
     table = data["block"]
     where = f"{name} [block]"
-    _unknown(table, BLOCK_KEYS, where)
+    _check_keys(table, BLOCK_KEYS, where)
     x, y = _number(table, "x", where), _number(table, "y", where)
     width, height = _number(table, "width", where), _number(table, "height", where)
     if width <= 0 or height <= 0:
@@ -105,7 +88,7 @@ def load_placement(path):
     for coil_name, (p1, p2) in CONNECTIONS.items():
         table = data[coil_name]
         where = f"{name} [{coil_name}]"
-        _unknown(table, COIL_KEYS, where)
+        _check_keys(table, COIL_KEYS, where)
         if "file" not in table:
             raise CoilError(f"{where}: missing key 'file'")
         source = path.parent / table["file"]

@@ -1,11 +1,12 @@
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from conftest import ngspice
 
 from spiral import stack
 from spiral.coil import load
@@ -172,18 +173,6 @@ def test_passivity_check_catches_an_unphysical_coupling(coupled):
     values = coupled.results["coil_lg"].lumped.values, coupled.results["coil_ls"].lumped.values
     broken[0].halves[1, 1] = 1.5 * np.sqrt(values[0]["Lb"] * values[1]["Lb"])
     assert Coupled(coupled.placement, coupled.results, broken).passive() is not None
-
-
-def ngspice(deck, directory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (directory / ".spiceinit").write_text("set num_threads=1\n")
-    (directory / "deck.cir").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=directory, capture_output=True,
-                         text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "error" not in run.stdout.lower(), run.stdout
-    return run.stdout
 
 
 @pytest.fixture(scope="module")

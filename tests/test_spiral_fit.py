@@ -1,11 +1,12 @@
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from conftest import ngspice
 import skrf
 
 from spiral import stack
@@ -34,18 +35,6 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="module")
 def results():
     return {name: characterise(load(ROOT / "coils" / f"{name}.toml")) for name in COILS}
-
-
-def ngspice(deck, directory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (directory / ".spiceinit").write_text("set num_threads=1\n")
-    (directory / "deck.cir").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=directory, capture_output=True,
-                         text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "error" not in run.stdout.lower(), run.stdout
-    return run.stdout
 
 
 @pytest.mark.parametrize("name", COILS)
