@@ -45,7 +45,9 @@ Every figure below comes from `signoff run signoff/ensil.toml` on 2026-12-25, wi
 | model_gain: model against extracted transistors (dB) | at most 0.5 | open | | | | | not built |
 | model_iip3_stretch (dBm) | at least -12 | open | | | | | not built |
 
-The smallest mu lies at 0.1 GHz at every corner, where the output coupling capacitor leaves |S22| near 0.92.
+![Gain and S11 at the five corners](doc/ac_corners.png)
+
+The curves above are the ac bench of the same run at the five corners (schematic), drawn by tools/plot_ac.py. The smallest mu lies at 0.1 GHz at every corner, where the output coupling capacitor leaves |S22| near 0.92.
 
 Operating points from the same run (gm bench and function bench):
 
