@@ -80,7 +80,7 @@ The project needs `signoff`, the sign-off tool of this design flow, which simula
 | RFIN | input | from the 50 ohm antenna side, through the pad with its 2 kV ESD pair |
 | OUT | output | to the mixer input, 200 fF in parallel with 2 kohm, AC coupled |
 
-## Layout of the sources
+## Sources
 
 | Path | Contents |
 |---|---|
