@@ -1,7 +1,8 @@
 ENSIL reference start-up from a 1 us supply ramp
 
-* supply ramp from zero in 1 us
 .include ../spice/ensil_rf.spice
+
+* supply ramp from zero in 1 us
 vdd VDD 0 dc 0 pwl(0 0 1u {vdd})
 
 * the reference drives the signal path through a probe in IBC

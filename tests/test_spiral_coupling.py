@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 from conftest import ngspice
-
 from spiral import stack
 from spiral.coil import load
 from spiral.couple import NAME, PORTS, Coupled, couple

@@ -5,10 +5,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-
-from conftest import ngspice
 import skrf
 
+from conftest import ngspice
 from spiral import stack
 from spiral.coil import load
 from spiral.fit import S_LIMIT, y_to_s
