@@ -1,4 +1,5 @@
 ENSIL amplifies a 2.44 GHz tone after a cold start
+.include ensil_amp_lines.spice
 .include ../spice/ensil_lna.spice
 
 * supply ramp from zero in 1 us
@@ -22,10 +23,10 @@ tran 10n 5u 4.98u
 wrdata tone.txt v(out)
 
 * headroom of M1 and M3
-meas tran drain_m1 find v(xlna.xamp.xrf.xcore.x) at=4.99u
+meas tran drain_m1 find v(xlna.xamp.xrf.mid) at=4.99u
 meas tran source_m1 find v(xlna.src) at=4.99u
 let vds_m1_v = drain_m1 - source_m1
 print vds_m1_v
-meas tran vds_m3_v find v(xlna.xamp.xrf.xout.d3) at=4.99u
+meas tran vds_m3_v find v(xlna.xamp.xrf.load) at=4.99u
 .endc
 .end

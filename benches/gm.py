@@ -22,7 +22,7 @@ cload OUT 0 200f
 rload OUT 0 2k
 .control
 op
-print i(vsrc) v(xamp.xrf.xcore.x) v(xamp.xrf.xbias.x)
+print i(vsrc) v(xamp.xrf.mid) v(xamp.xrf.replica)
 ac lin 1 10e6 10e6
 let gm = abs(i(vsrc)) / abs(v(xamp.xrf.vg))
 print gm
@@ -53,7 +53,7 @@ def typical_header(header, limits=LIMITS):
 
 def simulate(folder, name, header, netlist):
     deck = folder / f"{name}.sp"
-    amplifier = Path.cwd() / "spice/ensil_amp.spice"
+    amplifier = Path.cwd() / "benches/ensil_amp_lines.spice"
     deck.write_text(f"* gm {name}\n{header}\n.include {netlist}\n.include {amplifier}\n{BENCH}\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
@@ -65,8 +65,8 @@ def parse(text, returncode, name):
         raise MeasureError(f"the {name} run failed")
     found = {}
     for key, pattern in (("gm", r"^gm = " + NUMBER), ("id_op", r"^i\(vsrc\) = " + NUMBER),
-                         ("vds_m1", r"^v\(xamp\.xrf\.xcore\.x\) = " + NUMBER),
-                         ("vds_replica", r"^v\(xamp\.xrf\.xbias\.x\) = " + NUMBER),
+                         ("vds_m1", r"^v\(xamp\.xrf\.mid\) = " + NUMBER),
+                         ("vds_replica", r"^v\(xamp\.xrf\.replica\) = " + NUMBER),
                          ("id_tran", r"^id_tran\s+=\s+" + NUMBER)):
         match = re.search(pattern, text, re.M)
         if not match:

@@ -1,5 +1,5 @@
 * ENSIL with its coils, the pad's ESD pair and the mixer load, with a probe in M1's source
-.include ../spice/ensil_amp.spice
+.include ensil_amp_lines.spice
 
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 xamp VDD 0 GIN SRC DRN OUT ensil_amp

@@ -1,4 +1,5 @@
 ENSIL supply power, settled after a cold start
+.include ensil_amp_lines.spice
 .include ../spice/ensil_lna.spice
 
 vdd VDD 0 dc 0 pwl(0 0 1u {vdd})

@@ -1,6 +1,4 @@
 * ensil_lna: the amplifier with its three coils
-.include ensil_amp.spice
-
 .subckt ensil_lna VDD VSS RFIN OUT
 xamp VDD VSS GIN SRC DRN OUT ensil_amp
 xcoils RFIN GIN SRC VSS VDD DRN ensil_coils

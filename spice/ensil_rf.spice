@@ -1,8 +1,8 @@
 * ensil_rf: bias, core and output stage
 .subckt ensil_rf VDD VSS IBC IBO GIN SRC DRN OUT
-xbias VDD VSS IBC VG VC ensil_bias
-xcore VDD VSS GIN VG VC SRC DRN ensil_core
-xout VDD VSS DRN IBO OUT ensil_out
+xbias VDD VSS IBC VG VC REPLICA ensil_bias
+xcore VDD VSS GIN VG VC SRC DRN MID ensil_core
+xout VDD VSS DRN IBO OUT LOAD ensil_out
 
 * estimated wire loads until the layout replaces them
 xwgin GIN VSS cparasitic c=25f

@@ -17,8 +17,8 @@ HEADER = """.lib /kit/cornerMOSlv.lib mos_ss_mismatch
 """
 
 RUN = """i(vsrc) = -2.5e-03
-v(xamp.xrf.xcore.x) = 3.1e-01
-v(xamp.xrf.xbias.x) = 2.9e-01
+v(xamp.xrf.mid) = 3.1e-01
+v(xamp.xrf.replica) = 2.9e-01
 gm = 3.2e-02
 id_tran             =  -2.45e-03
 """

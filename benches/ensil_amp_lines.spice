@@ -1,0 +1,12 @@
+* ensil_amp as the models configuration simulates it, with the estimated loads of the two bias lines
+* between its cells. spice/ensil_amp.spice holds the same two instances without the loads, because it is
+* the schematic that LVS compares with ensil_amp's layout, and LVS refuses ideal elements.
+.include ../spice/ensil_rf.spice
+
+.subckt ensil_amp VDD VSS GIN SRC DRN OUT
+xiref VDD VSS IBC IBO ensil_iref
+xrf VDD VSS IBC IBO GIN SRC DRN OUT ensil_rf
+
+xwibc IBC VSS cparasitic c=15f
+xwibo IBO VSS cparasitic c=15f
+.ends ensil_amp
