@@ -3,7 +3,7 @@ BUILD := build
 COILS := coil_lg coil_ls coil_ld
 CELLS := ensil_iref ensil_bias ensil_core ensil_out
 
-.PHONY: all coils bench-coils netlists schematics test lna signoff clean
+.PHONY: all coils bench-coils netlists test lna signoff clean
 
 all: coils netlists
 
@@ -20,9 +20,6 @@ bench-coils:
 	$(PYTHON) -m spiral bench coils/coil_lg.toml
 
 # xschem leaves
-schematics:
-	$(PYTHON) xschem/draw.py $(CELLS:%=xschem/cells/%.toml)
-
 netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.sh

@@ -1,15 +1,0 @@
-# expect: device MN1 params lacks key 'l'
-name = "bad_missing_param"
-ports = ["VDD", "VSS", "IN", "OUT"]
-
-[[device]]
-name = "MN1"
-symbol = "sg13_lv_nmos"
-pins = { D = "OUT", G = "IN", S = "VSS", B = "VSS" }
-params = { w = "4u", ng = 4 }
-
-[[device]]
-name = "RL"
-symbol = "rppd"
-pins = { P = "VDD", M = "OUT", body = "VSS" }
-params = { w = "1u", l = "4u" }

@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 80 -50 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -50 {}
+L 4 0 -70 0 -50 {}
+B 5 -2.5 -72.5 2.5 -67.5 {name=VDD dir=inout sim_pinnumber=1}
+T {VDD} 6 -45 1 0 0.2 0.2 {}
+L 4 0 70 0 50 {}
+B 5 -2.5 67.5 2.5 72.5 {name=VSS dir=inout sim_pinnumber=2}
+T {VSS} 6 45 1 1 0.2 0.2 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=IN dir=in sim_pinnumber=3}
+T {IN} -75 -6 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out sim_pinnumber=4}
+T {OUT} 75 -6 0 1 0.2 0.2 {}
+T {@symname} -80 -100 0 0 0.3 0.3 {}
+T {@name} 80 -100 0 1 0.3 0.3 {}
