@@ -2,7 +2,7 @@ import argparse
 import sys
 import time
 
-from . import couple as coupling
+from . import combined
 from .coil import CoilError, load
 from .netlist import write
 from .sweep import FitError, characterise, check
@@ -27,10 +27,10 @@ def build(arguments):
 
 
 def couple(arguments):
-    coupled = coupling.couple(arguments.placement)
-    coupling.write(coupled, arguments.placement, arguments.out)
+    coupled = combined.couple(arguments.placement)
+    combined.write(coupled, arguments.placement, arguments.out)
     for pair in coupled.couplings:
-        print(coupling.summary(pair))
+        print(combined.summary(pair))
 
 
 def bench(arguments):
@@ -48,22 +48,28 @@ def bench(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="spiral", description="closed-form spiral inductor models")
-    commands = parser.add_subparsers(dest="command", required=True)
+    commands = parser.add_subparsers(dest="command", required=True, metavar="{build,couple,bench}")
+    out_help = "folder for the written files (default: %(default)s)"
 
-    build_parser = commands.add_parser("build", help="write the subcircuit and the two-port of a coil")
-    build_parser.add_argument("coil")
-    build_parser.add_argument("--out", default="build/coils")
+    build_parser = commands.add_parser(
+        "build", help="write the subcircuit and the two-port of a coil",
+        description="Compute a coil from its drawn geometry, fit a broadband subcircuit and write "
+                    "COIL.spice and COIL.s2p.")
+    build_parser.add_argument("coil", help="the coil's TOML file, for example coils/coil_lg.toml")
+    build_parser.add_argument("--out", default="build/coils", help=out_help)
     build_parser.set_defaults(handler=build)
 
     couple_parser = commands.add_parser(
-        "couple", help="write the three ENSIL coils with their mutual inductances as one subcircuit")
-    couple_parser.add_argument("placement")
-    couple_parser.add_argument("--out", default="build/coils")
+        "couple", help="write placed coils with their mutual inductances as one subcircuit",
+        description="Fit every coil of a placement file, add the mutual inductances at their "
+                    "placement and write the subcircuit that the file's [subcircuit] table names.")
+    couple_parser.add_argument("placement", help="the placement's TOML file, for example coils/placement.toml")
+    couple_parser.add_argument("--out", default="build/coils", help=out_help)
     couple_parser.set_defaults(handler=couple)
 
     bench_parser = commands.add_parser("bench", help="time the sweep and fit of a coil")
-    bench_parser.add_argument("coil")
-    bench_parser.add_argument("--runs", type=int, default=5)
+    bench_parser.add_argument("coil", help="the coil's TOML file")
+    bench_parser.add_argument("--runs", type=int, default=5, help="number of runs to average (default: %(default)s)")
     bench_parser.set_defaults(handler=bench)
 
     arguments = parser.parse_args(argv)

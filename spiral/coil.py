@@ -75,13 +75,18 @@ def read_toml(path):
             return tomllib.load(handle)
     except FileNotFoundError:
         raise CoilError(f"{path.name}: no such file") from None
+    except IsADirectoryError:
+        raise CoilError(f"{path.name}: a folder, not a TOML file") from None
     except tomllib.TOMLDecodeError as error:
         raise CoilError(f"{path.name}: {error}") from None
 
 
 def load(path):
     path = Path(path)
-    return parse(read_toml(path), path.stem, path.name)
+    data = read_toml(path)
+    if "subcircuit" in data or "block" in data:
+        raise CoilError(f"{path.name}: this is a placement file, which 'spiral couple' reads, not a coil")
+    return parse(data, path.stem, path.name)
 
 
 def parse(data, name, where=None):

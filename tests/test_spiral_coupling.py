@@ -9,10 +9,13 @@ import pytest
 from conftest import ngspice
 from spiral import stack
 from spiral.coil import load
-from spiral.couple import NAME, PORTS, Coupled, couple
-from spiral.coupling import Pair, line_gmd, segment_mutuals
+from spiral.combined import Coupled, couple
+from spiral.mutuals import Pair, line_gmd, segment_mutuals
 from spiral.grover import strip_gmd
 from spiral.placement import Placed, load_placement
+
+NAME = "ensil_coils"
+PORTS = ("RFIN", "GIN", "SRC", "VSS", "VDD", "DRN")
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "coils"
@@ -241,7 +244,10 @@ set wr_singlescale
 # refused placements
 
 BAD = {
-    "placement_missing_coil": "missing table [coil_ld]",
+    "placement_missing_coil": "port VDD of ensil_coils is on no coil",
+    "placement_missing_subcircuit": "missing table [subcircuit]",
+    "placement_port_not_listed": "[coil_lg]: p2 'GATE' is not a port of ensil_coils",
+    "placement_bad_ground": "ground 'SUB' is not one of the ports",
     "placement_overlap": "coil_lg overlaps coil_ls",
     "placement_unknown_key": "[coil_ls]: unknown key 'mirror'",
     "placement_near_block": "coil_ld is 20.0 um from the block (at least 30 um)",
@@ -275,3 +281,8 @@ def test_placement_file_loads():
     assert list(placement.coils) == ["coil_lg", "coil_ls", "coil_ld"]
     assert [(p.p1, p.p2) for p in placement.coils.values()] == [
         ("RFIN", "GIN"), ("SRC", "VSS"), ("VDD", "DRN")]
+
+
+def test_placement_names_the_subcircuit():
+    placement = load_placement(PLACEMENT)
+    assert placement.name == NAME and placement.ports == PORTS and placement.ground == "VSS"

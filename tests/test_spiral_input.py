@@ -72,3 +72,30 @@ def test_fit_outside_its_limit_is_an_error(tmp_path):
     assert result.returncode != 0
     assert result.stderr.startswith("spiral: error: inductor_b: fit error")
     assert not out.exists()
+
+
+def test_placement_given_to_build_is_named(tmp_path):
+    result = run("build", "coils/placement.toml", "--out", str(tmp_path / "out"))
+    assert result.returncode != 0
+    assert result.stderr.strip() == "spiral: error: placement.toml: this is a placement file, which 'spiral couple' reads, not a coil"
+
+
+def test_coil_given_to_couple_is_named(tmp_path):
+    result = run("couple", "coils/coil_lg.toml", "--out", str(tmp_path / "out"))
+    assert result.returncode != 0
+    assert result.stderr.strip() == "spiral: error: coil_lg.toml: this is a coil file, which 'spiral build' reads, not a placement"
+
+
+@pytest.mark.parametrize("command", ["build", "couple", "bench"])
+def test_folder_is_refused_in_one_line(command, tmp_path):
+    result = run(command, str(tmp_path))
+    assert result.returncode != 0
+    assert result.stderr.strip() == f"spiral: error: {tmp_path.name}: a folder, not a TOML file"
+
+
+@pytest.mark.parametrize("command, argument", [("build", "coil"), ("couple", "placement")])
+def test_help_names_the_argument_and_the_default_folder(command, argument):
+    result = run(command, "--help")
+    assert result.returncode == 0
+    assert argument in result.stdout and "TOML file" in result.stdout
+    assert "default: build/coils" in result.stdout

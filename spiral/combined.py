@@ -4,16 +4,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .coupling import Pair
 from .fit import DESIGN_FREQUENCY
+from .mutuals import Pair
 from .netlist import describe, element_lines, elements, metal_scale
-from .placement import GROUND, load_placement
+from .placement import load_placement
 from .sweep import STABILITY_END, FitError, characterise, check
 
-NAME = "ensil_coils"
-PORTS = ("RFIN", "GIN", "SRC", "VSS", "VDD", "DRN")
 HALVES = ("la", "lb")
-SHORT = {"coil_lg": "lg", "coil_ls": "ls", "coil_ld": "ld"}
 
 
 @dataclass
@@ -33,20 +30,21 @@ class Coupled:
     couplings: list
 
     def suffix(self, name):
-        return "_" + SHORT.get(name, name)
+        return "_" + name.removeprefix("coil_")
 
     def ports(self, name):
         placed = self.placement.coils[name]
-        return {"P1": placed.p1, "P2": placed.p2, "SUB": GROUND}
+        return {"P1": placed.p1, "P2": placed.p2, "SUB": self.placement.ground}
 
     def network(self):
-        """Conductances, capacitances and inductors on node numbers, the ports other than VSS first.
+        """Conductances, capacitances and inductors on node numbers, the ports other than ground first.
 
         Returns the node count, the conductance and capacitance lists of ((a, b), value),
         the inductor names, their node pairs and their inductance matrix with the mutuals.
-        None stands for VSS.
+        None stands for the ground port.
         """
-        nodes = {p: k for k, p in enumerate(p for p in PORTS if p != GROUND)}
+        ground = self.placement.ground
+        nodes = {p: k for k, p in enumerate(p for p in self.placement.ports if p != ground)}
         conductances, capacitances, names, pairs, values = [], [], [], [], []
         for name, result in self.results.items():
             suffix, renamed = self.suffix(name), self.ports(name)
@@ -54,7 +52,7 @@ class Coupled:
                 pair = []
                 for local in (a, b):
                     net = renamed.get(local, local + suffix)
-                    pair.append(None if net == GROUND else nodes.setdefault(net, len(nodes)))
+                    pair.append(None if net == ground else nodes.setdefault(net, len(nodes)))
                 pair = tuple(pair)
                 if element.startswith("r"):
                     conductances.append((pair, 1 / value))
@@ -76,7 +74,7 @@ class Coupled:
         return len(nodes), conductances, capacitances, names, pairs, matrix
 
     def admittance(self, frequency):
-        """Nodal admittance at the ports other than VSS, tt and 27 C, shape (f, 5, 5)."""
+        """Nodal admittance at the ports other than ground, tt and 27 C, shape (f, ports - 1, ports - 1)."""
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         count, conductances, capacitances, _, pairs, matrix = self.network()
         static = np.zeros((count, count))
@@ -94,7 +92,7 @@ class Coupled:
                 incidence[b, k] -= 1
         reluctance = incidence @ np.linalg.inv(matrix) @ incidence.T
 
-        outer = len(PORTS) - 1
+        outer = len(self.placement.ports) - 1
         result = np.empty((len(frequency), outer, outer), dtype=complex)
         for k, f in enumerate(frequency):
             omega = 2 * np.pi * f
@@ -104,13 +102,14 @@ class Coupled:
         return result
 
     def coil_impedance(self, frequency):
-        """Impedance matrix between the P1 and P2 of each coil, shape (f, 3, 3)."""
-        ports = [p for p in PORTS if p != GROUND]
+        """Impedance matrix between the P1 and P2 of each coil, shape (f, coils, coils)."""
+        ground = self.placement.ground
+        ports = [p for p in self.placement.ports if p != ground]
         incidence = np.zeros((len(ports), len(self.results)))
         for k, name in enumerate(self.results):
             placed = self.placement.coils[name]
             for net, sign in ((placed.p1, 1), (placed.p2, -1)):
-                if net != GROUND:
+                if net != ground:
                     incidence[ports.index(net), k] = sign
         z = np.linalg.inv(self.admittance(frequency))
         return incidence.T @ z @ incidence
@@ -153,9 +152,9 @@ def couple(path):
     coupled = Coupled(placement, results, couplings)
     failing = coupled.passive()
     if failing == 0:
-        raise FitError(f"{NAME}: the inductance matrix with the mutuals is not positive definite")
+        raise FitError(f"{placement.name}: the inductance matrix with the mutuals is not positive definite")
     if failing is not None:
-        raise FitError(f"{NAME}: the coupled model is not passive at {failing / 1e9:.3g} GHz")
+        raise FitError(f"{placement.name}: the coupled model is not passive at {failing / 1e9:.3g} GHz")
 
     z = coupled.coil_impedance([DESIGN_FREQUENCY])[0]
     names = list(results)
@@ -172,8 +171,9 @@ def summary(coupling):
 
 
 def subcircuit(coupled, source):
+    title = coupled.placement.name
     lines = [
-        f"* {NAME}: the three coils of ENSIL with their mutual inductances",
+        f"* {title}: {len(coupled.results)} coils with their mutual inductances",
         f"* generated by python3 -m spiral couple from {source}, do not edit",
     ]
     for name, placed in coupled.placement.coils.items():
@@ -184,7 +184,7 @@ def subcircuit(coupled, source):
                      f"k {coupling.k:.5f} at 2.44 GHz")
     if any(metal_scale(r.spiral.coil)[0] for r in coupled.results.values()):
         lines.append("* the including deck must define rsh_tm2 and rsh_tm1 (ohm per square) with .param")
-    lines.append(f".subckt {NAME} {' '.join(PORTS)}")
+    lines.append(f".subckt {title} {' '.join(coupled.placement.ports)}")
 
     for name, result in coupled.results.items():
         lines += ["", f"* {name}: {describe(result.spiral.coil)}"]
@@ -200,14 +200,14 @@ def subcircuit(coupled, source):
                 k = coupling.halves[x, y] / np.sqrt(l_a * l_b)
                 lines.append(f"k{half_a[1]}{half_b[1]}{first}{second} {half_a}{first} "
                              f"{half_b}{second} {k:.6g}")
-    lines.append(f".ends {NAME}")
+    lines.append(f".ends {title}")
     return "\n".join(lines) + "\n"
 
 
 def write(coupled, source, directory):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    path = directory / f"{NAME}.spice"
+    path = directory / f"{coupled.placement.name}.spice"
     path.write_text(subcircuit(coupled, source))
     return path
 

@@ -91,9 +91,11 @@ The wide-line space of TopMetal2 (5 um beside lines over 5 um wide) is not check
 |---|---|
 | `python3 -m spiral build coils/NAME.toml --out build/coils` | writes NAME.spice and NAME.s2p and prints L, Q, R and self-resonance at 2.44 GHz and the fit's largest S error |
 | `python3 -m spiral bench coils/NAME.toml [--runs N]` | prints the mean time of one sweep and fit |
-| `python3 -m spiral couple coils/placement.toml --out build/coils` | writes ensil_coils.spice, the three coils with their mutual inductances, and prints M and k of each pair at 2.44 GHz |
+| `python3 -m spiral couple coils/placement.toml --out build/coils` | writes the subcircuit that the placement file names (ensil_coils.spice), the placed coils with their mutual inductances, and prints M and k of each pair at 2.44 GHz |
 
-`make coils` builds the three coils and `make bench-coils` times coil_lg.
+--out defaults to build/coils. `make coils` builds the three coils and `make bench-coils` times coil_lg. A wrong input stops the tool with one line on stderr and nothing written: a coil file given to `couple` or a placement file given to `build` is named as such, and so is a folder.
+
+The package keeps the segment mutuals between two placed coils in spiral/mutuals.py and the combined model of a placement, with its subcircuit, in spiral/combined.py.
 
 ## ENSIL coils
 
@@ -111,19 +113,23 @@ R includes the loss of the P1 arm into the substrate, which is more than half of
 
 The three coils sit side by side on the die, around the transistor block, and couple magnetically. The mutual inductance of two coils is computed exactly as a coil's own. Every pair of parallel segments, one from each coil, adds its signed Neumann integral at the geometric mean distance of the two strips, the image of the second coil at the sum of the two heights is subtracted, and each term is weighted by cos(beta_a p_a - beta_b p_b), where p is the path length from the segment's centre back to its own coil's P1. Between coils the GMD is that of two thin strips of unequal width in its exact form, which equals Grover's series for equal widths and also holds for collinear sides. M is positive when currents from P1 to P2 in both coils link in the same sense. k is M over the geometric mean of the two series inductances at 2.44 GHz.
 
-The placement file (coils/placement.toml) gives the transistor block and, for each coil, its file and the following keys, in um with the origin at the block's centre:
+The placement file (coils/placement.toml) names the combined subcircuit and its ports, and gives the transistor block and, for each coil, its file and the following keys, in um with the origin at the block's centre:
 
 | Key | Meaning |
 |---|---|
+| subcircuit.name | name of the combined subcircuit (ensil_coils) |
+| subcircuit.ports | its ports, in order |
+| subcircuit.ground | the port that also takes every coil's substrate (VSS) |
 | block.x, block.y, block.width, block.height | centre and size of the transistor block |
 | file | coil file, relative to the placement file, whose name must be the table's |
+| p1, p2 | the ports on the coil's P1 (outer end) and P2 (inner end) |
 | x, y | centre of the coil |
 | rotation | 0, 90, 180 or 270 degrees, counterclockwise about the centre |
 | winding | clockwise or counterclockwise, seen from above, from P1 to P2 |
 
-At rotation 0 a clockwise coil has P1 at its upper left corner, entering the top side from the left, and a counterclockwise coil is its mirror image with P1 at the upper right corner. The tables coil_lg, coil_ls and coil_ld must all be there and no other key is allowed. Every coil's outline must be at least 30 um from the block and from every other coil. A file that breaks one of these rules is refused with a one-line message and nothing is written.
+At rotation 0 a clockwise coil has P1 at its upper left corner, entering the top side from the left, and a counterclockwise coil is its mirror image with P1 at the upper right corner. Every table other than subcircuit and block is a coil. Each port other than the ground must be on a coil, and no other key is allowed. Every coil's outline must be at least 30 um from the block and from every other coil. A file that breaks one of these rules is refused with a one-line message and nothing is written.
 
-`spiral couple` fits each coil as `spiral build` does and writes build/coils/ensil_coils.spice, generated and not to be edited:
+`spiral couple` fits each coil as `spiral build` does and writes build/coils/ensil_coils.spice, generated and not to be edited. For ENSIL the ports connect as follows:
 
 | Port | Connection |
 |---|---|
