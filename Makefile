@@ -3,7 +3,14 @@ BUILD := build
 COILS := coil_lg coil_ls coil_ld
 CELLS := ensil_iref ensil_bias ensil_core ensil_out
 
-.PHONY: all coils bench-coils netlists test lna signoff clean
+.PHONY: all coils bench-coils netlists test lna signoff clean need-kit
+
+# tools and kit, each named when missing
+need-kit:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make: PDK_ROOT must name the folder that holds the ihp-sg13g2 kit (it is '$(PDK_ROOT)')" >&2; exit 1; }
+
+need-%:
+	@command -v $* >/dev/null 2>&1 || { echo "make: $* is not on PATH, and this target needs it" >&2; exit 1; }
 
 all: coils netlists
 
@@ -22,16 +29,16 @@ bench-coils:
 # xschem leaves
 netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.sh
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.sh | need-kit need-xschem
 	sh xschem/netlist.sh $* $(BUILD)/xschem
 
-test: all
+test: all | need-ngspice
 	$(PYTHON) -m pytest -q -rxX tests
 
-lna: all
+lna: all | need-signoff need-ngspice
 	signoff sim signoff/ensil.toml function --corner tt
 
-signoff: all
+signoff: all | need-signoff need-ngspice
 	signoff run signoff/ensil.toml
 
 clean:

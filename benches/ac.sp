@@ -18,6 +18,13 @@ set id_op_ma = $&id_m1_ma
 ac lin 401 1e9 5e9
 wrdata ac.txt v(p1) v(rfin) v(out)
 
+* gain from the supply to the output, input quiet
+alter @vin[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 2.44e9 2.44e9
+let supply_gain_db = db(v(out))
+print supply_gain_db
+
 * the same bias from a settled start-up
 tran 20n 4u
 meas tran id_tran find i(vm1) at=3.9u
