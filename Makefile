@@ -3,7 +3,7 @@ BUILD := build
 COILS := coil_lg coil_ls coil_ld
 CELLS := ensil_iref ensil_bias ensil_core ensil_out
 
-.PHONY: all coils bench-coils netlists test lna signoff clean need-kit
+.PHONY: all coils bench-coils netlists test lna signoff crossings clean need-kit
 
 # tools and kit, each named when missing
 need-kit:
@@ -40,6 +40,10 @@ lna: all | need-signoff need-ngspice
 
 signoff: all | need-signoff need-ngspice
 	signoff run signoff/ensil.toml
+
+# outside CI: every row at the crossings of the specification's ranges
+crossings: all | need-signoff need-ngspice
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf $(BUILD)
