@@ -20,7 +20,7 @@ def test_verdict_holds_each_bound():
 def test_config_runs_every_row_at_every_crossing():
     text, rows = crossings.crossing_config()
     assert text.count("[[corner]]") == len(crossings.CROSSINGS)
-    assert "corners =" not in text and "samples =" not in text and "include =" not in text
+    assert "corners =" not in text and "samples =" not in text and "limits.toml" not in text
     assert "[[fault]]" not in text
     assert any(row["name"] == "gain" for row in rows)
 
