@@ -22,6 +22,7 @@ N 400 -290 400 -250 {lab=STACK}
 N 400 -250 400 -210 {lab=STACK}
 N 400 -250 560 -250 {lab=STACK}
 N 560 -250 640 -250 {lab=STACK}
+N 560 -250 560 -310 {lab=STACK}
 N 640 -250 640 -210 {lab=STACK}
 N 400 -150 400 -100 {lab=REPLICA}
 N 400 -100 400 -50 {lab=REPLICA}
@@ -49,6 +50,7 @@ C {ipin.sym} 400 -440 1 0 {name=p3 lab=IBC sim_pinnumber=3}
 C {iopin.sym} 1400 -20 0 0 {name=p4 lab=VG sim_pinnumber=4}
 C {iopin.sym} 1400 -260 0 0 {name=p5 lab=VC sim_pinnumber=5}
 C {opin.sym} 200 -100 0 1 {name=p6 lab=REPLICA sim_pinnumber=6}
+C {opin.sym} 560 -310 3 0 {name=p7 lab=STACK sim_pinnumber=7}
 C {lab_wire.sym} 560 -250 0 0 {name=l1 sig_type=std_logic lab=STACK}
 C {lab_wire.sym} 560 -20 0 0 {name=l2 sig_type=std_logic lab=GATE}
 C {lab_wire.sym} 1010 -20 0 0 {name=l3 sig_type=std_logic lab=FILTER}
