@@ -120,14 +120,14 @@ model=rppd
 spiceprefix=X
 }
 T {76 kohm, RF CF 0.29 us} 850 -90 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 1040 80 0 0 {name=CF
-w=50u
-l=50u
+C {sg13g2_pr/cap_cmim.sym} 1040 80 0 0 {name=CF[3:0]
+w=25u
+l=25u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
-T {3.7 pF} 1060 120 0 0 0.25 0.25 {layer=4}
+T {3.7 pF, four 25 um units} 1060 120 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} 1170 -20 1 0 {name=RG
 w=0.5u
 l=40u

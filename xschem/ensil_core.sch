@@ -70,9 +70,9 @@ spiceprefix=X
 C {lab_pin.sym} 500 -260 0 1 {name=l1 sig_type=std_logic lab=VSS}
 T {128 groups, half of M1's density,} 620 -300 0 0 0.25 0.25 {layer=4}
 T {as MR2 in the replica} 620 -282 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CVC
-w=50u
-l=50u
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CVC[3:0]
+w=25u
+l=25u
 m=1
 model=cap_cmim
 spiceprefix=X
@@ -80,6 +80,7 @@ spiceprefix=X
 C {lab_pin.sym} 300 -170 0 0 {name=l2 sig_type=std_logic lab=VSS}
 T {3.7 pF, cascode gate} 100 -330 0 0 0.25 0.25 {layer=4}
 T {at RF ground} 100 -312 0 0 0.25 0.25 {layer=4}
+T {four 25 um units} 100 -294 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=M1[63:0]
 w=4u
 l=0.13u
@@ -91,14 +92,15 @@ spiceprefix=X
 C {lab_pin.sym} 500 -100 0 1 {name=l3 sig_type=std_logic lab=VSS}
 T {64 groups, 2.6 mA, gm 31 mS} 620 -120 0 0 0.25 0.25 {layer=4}
 T {at the replica's density} 620 -102 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 250 -100 3 0 {name=CIN
-w=40u
-l=40u
+C {sg13g2_pr/cap_cmim.sym} 250 -100 3 0 {name=CIN[3:0]
+w=20u
+l=20u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
 T {2.4 pF DC block} 110 -80 0 0 0.25 0.25 {layer=4}
+T {four 20 um units} 110 -62 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=CEX
 w=14.5u
 l=14.5u
