@@ -25,7 +25,8 @@ def add_extblock(path):
             marker = db.Region(cell.shapes(marker_index))
             if marker.is_empty():
                 continue
-            block = poly.interacting(marker).sized(grow).sized(close).sized(-close).merged()
+            # Magic writes the body on PolyRes alone and only the heads on GatPoly, so both are taken
+            block = (marker + poly.interacting(marker)).merged().sized(grow).sized(close).sized(-close).merged()
             cell.shapes(target).insert(block)
             added += block.count()
     layout.write(path)
