@@ -3,7 +3,7 @@ BUILD := build
 COILS := coil_lg coil_ls coil_ld
 CELLS := ensil_iref ensil_bias ensil_core ensil_out
 
-.PHONY: all coils bench-coils netlists test lna signoff crossings clean need-kit
+.PHONY: all coils bench-coils netlists layout layout-png test lna signoff crossings clean need-kit
 
 # tools and kit, each named when missing
 need-kit:
@@ -12,7 +12,7 @@ need-kit:
 need-%:
 	@command -v $* >/dev/null 2>&1 || { echo "make: $* is not on PATH, and this target needs it" >&2; exit 1; }
 
-all: coils netlists
+all: coils netlists layout $(BUILD)/spice/ensil_rf.spice
 
 # coil subcircuits
 coils: $(COILS:%=$(BUILD)/coils/%.spice) $(BUILD)/coils/ensil_coils.spice
@@ -31,6 +31,19 @@ netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.sh | need-kit need-xschem
 	sh xschem/netlist.sh $* $(BUILD)/xschem
+
+# drawn cell and the netlist that LVS compares it with
+layout: $(BUILD)/gds/ensil_rf.gds
+
+$(BUILD)/gds/ensil_rf.gds: layout/ensil_rf.tcl layout/magic.sh tools/extblock.py | need-kit need-magic
+	sh layout/magic.sh ensil_rf $(BUILD)/gds
+
+$(BUILD)/spice/ensil_rf.spice: $(BUILD)/xschem/ensil_bias.spice $(BUILD)/xschem/ensil_core.spice $(BUILD)/xschem/ensil_out.spice spice/ensil_rf.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+layout-png: $(BUILD)/gds/ensil_rf.gds
+	$(PYTHON) tools/render_layout.py $< ensil_rf doc/ensil_rf_layout.png
 
 test: all | need-ngspice
 	$(PYTHON) -m pytest -q -rxX tests

@@ -4,11 +4,9 @@ xbias VDD VSS IBC VG VC REPLICA STACK ensil_bias
 xcore VDD VSS GIN VG VC SRC DRN MID ensil_core
 xout VDD VSS DRN IBO OUT LOAD ensil_out
 
-* estimated wire loads until the layout replaces them
-xwgin GIN VSS cparasitic c=25f
-xwsrc SRC VSS cparasitic c=40f
-xwdrn DRN VSS cparasitic c=35f
-xwout OUT VSS cparasitic c=20f
-xwvg VG VSS cparasitic c=10f
-xwvc VC VSS cparasitic c=10f
+* supply decoupling in the spare area of the layout
+XCD1 VDD VSS cap_cmim w=19.5u l=19.5u m=1
+XCD2 VDD VSS cap_cmim w=19.5u l=19.5u m=1
+XCD3 VDD VSS cap_cmim w=19.5u l=19.5u m=1
+XCD4 VDD VSS cap_cmim w=25u l=25u m=1
 .ends ensil_rf
