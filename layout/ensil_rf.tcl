@@ -524,12 +524,14 @@ rect metal6 179.6 1.1 198.7 40.7
 rect metal5 178.2 0.3 178.8 21.0
 rect metal5 154.8 2.0 157.5 21.0
 
-# decoupling below CIN, VDD along the bottom
+# decoupling below CIN, VDD along the bottom edge clear of CVC's top plate
 cap decap_3 25 1.0 15.5
 rect metal5 27.2 15.5 50.0 18.0
-rect metal7 20.0 16.0 161.0 18.5
+rect metal7 20.0 16.0 51.2 18.5
+rect metal7 49.2 0 51.2 18.5
+rect metal7 49.2 0 161.0 2.0
 stack 6 7 20.0 16.0 26.0 18.5
-stack 6 7 158.3 16.0 161.0 18.5
+stack 6 7 158.3 0 161.0 18.5
 
 # VDD runs down the right edge to CTR's bottom plate, RQ and the decoupling. It reaches RL on
 # a 2 um strip, because every um2 of it over CO's top plate loads LOAD.

@@ -1,0 +1,144 @@
+# Layout of ensil_rf
+
+ensil_rf is drawn as one cell of 200 by 150 um with its lower left corner at (0, 0), so the centre of the transistor block in the coil placement lies at (100, 75). layout/ensil_rf.tcl places the kit's generators (sg13_lv_nmos, rppd, cap_cmim, subconn_draw) and joins them with plain wires, and `make layout` runs it through layout/magic.sh into build/gds/ensil_rf.gds. `make layout-png` draws doc/ensil_rf_layout.png. LVS compares the cell with build/spice/ensil_rf.spice, which is the three leaf netlists followed by spice/ensil_rf.spice, and signoff/ensil_rf.toml holds its checks and the gain row on the extracted cell.
+
+![ensil_rf](../ensil_rf_layout.png)
+
+## Floor plan
+
+| Region (um) | Contents |
+|---|---|
+| x 0 to 47, y 0 to 14 | SRC pad (TopMetal2) in the lower left corner, for the lead of coil_ls |
+| x 1 to 27, y 15 to 42 | VDD decoupling, 25 um unit |
+| x 28 to 44, y 34 to 50 | CEX |
+| x 0 to 43, y 54 to 96 | CIN, four 20 um units, with the GIN pad (x 0 to 12, y 69 to 81) over their top plates |
+| x 44 to 54, y 2 to 146 | metal4 collector lanes of SRC, VG, VC, GATE, REPLICA, STACK and IBC |
+| x 55 to 170, y 28 to 97 | core array: two M1 rows and four M2 rows, with tie strips and ring |
+| x 171 to 174, y 57 to 92 | DRN collector, metal4 to TopMetal1 |
+| x 177 to 200, y 63 to 87 | CTR, with the DRN pad (x 188 to 200, y 69 to 81) over its top plate |
+| x 50 to 155, y 2 to 28 | CVC, four 25 um units |
+| x 157 to 200, y 0 to 42 | VDD decoupling, three 19.5 um units, and RQ beside the DRN collector |
+| x 0 to 55, y 98 to 150 | bias block: the row of poly bars (RV, RG, RF), RC, RS, MS, and the VSS and IBC pads |
+| x 56 to 108, y 98 to 150 | CF, four 25 um units |
+| x 110 to 168, y 97 to 111 | output row (M3 with MD) and the LOAD bar |
+| x 112 to 122, y 113 to 134 | RB and RL |
+| x 129 to 166, y 112 to 149 | CO, four 17.5 um units, with the OUT pad (x 170 to 182) at the top edge |
+| x 169 to 200, y 98 to 129 | CC |
+
+| Port | Layer | Place (um) |
+|---|---|---|
+| VDD | TopMetal2 | top edge, x 192 to 200 |
+| VSS | TopMetal2 | top edge, x 1 to 7 |
+| IBC | TopMetal2 | top edge, x 18 to 24 |
+| IBO | TopMetal2 | top edge, x 109.5 to 115.5 |
+| GIN | TopMetal2 | left edge, 12 by 12 centred at y 75 |
+| SRC | TopMetal2 | bottom edge, 14 by 14 from the lower left corner |
+| DRN | TopMetal2 | right edge, 12 by 12 centred at y 75 |
+| OUT | TopMetal2 | top edge, x 170 to 182 |
+
+MID, REPLICA, STACK, VG, VC, GATE, FILTER, LOAD and G3 carry labels in the top cell, so the flat extracted netlist keeps their names for the benches' probes.
+
+## Unit-group rows
+
+Every row is unit groups of `sg13_lv_nmos w 1 l 0.13 nf 4` at a pitch of 2.7 um, all in one orientation, with a dummy at each end whose terminals are shorted to VSS. Drains leave a group upwards and sources downwards on metal2, and the generator is told to put the drain vias at the top of each finger and the source vias at the bottom, so drain and source stripes never run side by side outside the device. Each row has its buses above and below it and a tie strip on either side, at a row pitch of 11.3 um.
+
+| Slot | Centre (um from the row) | Layer, width | M1 rows | M2 rows | Output row |
+|---|---|---|---|---|---|
+| below, first | -1.0 | metal3, 1.2 um | SRC | MID | LOAD (drains) |
+| below, second | -2.7 | metal3, 0.4 um | | REPLICA | IBO (MD's drain) |
+| above, first | 2.3 | metal4 0.8 um (metal3 1.2 um in the output row) | MID | DRN | VSS (sources) |
+| above, gate | 4.2 | metal3, 0.5 um | VG | VC | G3 |
+| above, replica drain | 5.7 | metal3, 0.4 um | REPLICA | STACK | |
+| above, replica gate | 6.6 | metal3, 0.4 um | GATE | IBC | IBO (MD's gate) |
+
+MR1's sources go to the tie strip below the row. The output row is turned round (drains down, sources up) so that LOAD stays away from G3, whose coupling to LOAD M3 multiplies.
+
+## Common-centroid orders
+
+| Row | Order, left to right |
+|---|---|
+| each M1 row (2) | D, then MR1 at every fifth place from the third among 40 (M1 M1 MR1 M1 M1, eight times), then D |
+| each M2 row (4) | D, then M2 M2 MR2 M2 M2 eight times, then D |
+| output row | D, nine M3 groups, MD, nine M3 groups, D |
+
+Each core row holds 32 main and 8 replica groups, which gives 64 M1 with 16 MR1 and 128 M2 with 32 MR2. The replica places (columns 3, 8, 13, 18, 23, 28, 33 and 38 of 0 to 41) are symmetric about the row's centre, so the replica's centroid is the array's. A tie strip runs between every two rows and a ring surrounds each array, which puts every N+ area within 7.0 um of a tie.
+
+## Metal use per net
+
+| Net | Route |
+|---|---|
+| GIN | TopMetal2 pad over the joined TopMetal1 top plates of CIN |
+| VG | CIN's bottom plates (metal5), a metal4 lane, metal3 gate buses of the M1 rows, CEX's top plate through TopVia1 |
+| SRC | metal3 source buses of the M1 rows, a 2.4 um metal4 lane, CEX's bottom plate, a stack to the TopMetal2 pad |
+| MID | metal4 drain buses of the M1 rows, metal3 source buses of the M2 rows, eight metal5 straps over the replica columns |
+| DRN | metal4 drain buses of the M2 rows into a metal4 to TopMetal1 collector, TopMetal1 and TopMetal2 planes to CTR, the pad and CC |
+| VC | metal3 gate buses of the M2 rows, a metal4 lane to CVC's top plates and to RV |
+| G3 | metal3 gate bus of the output row, a stack to CC's bottom plate, RB |
+| LOAD | metal3 drain bus of the output row, metal4 straps to a metal4 to TopMetal1 bar, CO's top plates, RL |
+| OUT | CO's bottom plates (metal5), a stack to the TopMetal2 pad |
+| VDD | TopMetal2 down the right edge to CTR's bottom plate, TopMetal1 to RQ and the decoupling, a 2 um TopMetal2 strip to RL, and TopMetal2 along the bottom edge to the unit below CIN |
+| VSS | tie strips and rings (metal1), joined by stacks to the bottom plates of CF, CVC and the decoupling |
+| bias nets | metal3 tracks in the bias block and metal4 lanes beside the core |
+
+## Passives
+
+Magic's cap_cmim generator stops at 30 um a side, and LVS adds parallel MIM area and perimeter, so the larger capacitors are arrays of equal square units in both the schematic and the layout. The extra perimeter changes each value by less than 0.4%. The ac and noise benches at tt (signoff/ensil.toml, schematic, 2026-12-25) gave 20.341 and 20.348 dB of gain, -10.909 and -10.899 dB of S11, and 4.198 and 4.194 dB of NF before and after the split.
+
+| Capacitor | Before | Units |
+|---|---|---|
+| CIN | 40 x 40 um | CIN[3:0], 20 x 20 um |
+| CVC | 50 x 50 um | CVC[3:0], 25 x 25 um |
+| CF | 50 x 50 um | CF[3:0], 25 x 25 um |
+| CO | 35 x 35 um | CO[3:0], 17.5 x 17.5 um |
+
+RF is five straight bars of 30 um in series, RB two of 20 um, against one resistor each in the schematic. Every rppd has 'bar 0' and no guard ring of its own. The bars of RV, RG and RF stand in one row with a dummy bar at each end.
+
+## Decoupling
+
+spice/ensil_rf.spice holds the decoupling as XCD1 to XCD4 from VDD (top plate) to VSS: three units of 19.5 um and one of 25 um, 2.66 pF in all by the kit's model. They fill the lower right corner and the space below CIN.
+
+## Extracted wiring capacitance
+
+Total wiring capacitance per net from the pex check of signoff/ensil_rf.toml (Magic, capacitance only, 2026-12-25), and the gain at tt when that net's wiring capacitance is taken out of the extracted netlist (ac bench in ngspice, extracted cell, 2026-12-25):
+
+| Net | Wiring (fF) | Largest parts (fF) | Gain without it (dB) |
+|---|---|---|---|
+| GIN | 15 | VG 9, VSS 6 | |
+| VG | 139 | VSS 67, MID 21, SRC 16 | 17.59, and S11 -12.2 dB |
+| SRC | 104 | MID 42, VSS 40, VG 16 | 17.15 |
+| MID | 293 | DRN 86, VSS 72, REPLICA 42, SRC 42 | 17.83 |
+| DRN | 222 | MID 86, VSS 62, VC 39 | 17.81 |
+| VC | 230 | VSS 109, DRN 39 | 17.59 |
+| G3 | 39 | VSS 31, LOAD 4 | 17.77 |
+| LOAD | 56 | VSS 33, OUT 11 | 17.97 |
+| OUT | 29 | VSS 17, LOAD 11 | 17.27 |
+
+The whole cell gives 16.95 dB with all of it. Most of DRN to MID and of MID to SRC lies inside the unit groups, between the metal1 source and drain columns and the gate fingers. VG's share to VSS is mostly CIN's bottom plate, which the schematic puts on VG.
+
+## Results
+
+ac bench of signoff/ensil_rf.toml (2026-12-25), the extracted cell against its schematic (build/spice/ensil_rf.spice, no wire loads). In these runs M1 draws 0.68 mA at tt rather than about 2.6 mA, because IBC brings 164 uA (startup bench, tt, schematic, 2026-12-25) into a replica sized for 640 uA, so all of these gains are low for the bias and not for the layout.
+
+| Corner | Gain, schematic (dB) | Gain, extracted (dB) | S11, schematic (dB) | S11, extracted (dB) |
+|---|---|---|---|---|
+| tt | 20.66 | 16.95 | -11.29 | -10.48 |
+| ss_cold | 19.95 | 14.34 | -11.09 | -9.12 |
+| ss_hot | 18.44 | 12.91 | -11.68 | -10.03 |
+| ff_cold | 21.61 | 19.73 | -11.10 | -10.59 |
+| ff_hot | 20.56 | 18.67 | -10.59 | -10.73 |
+
+DRC finds no violation, LVS matches 274 devices and 8 ports, and tools/layout_rules.py gives 6.96 um for LU.b and no wide-line space error. signoff does not take the rules bench's figures, because the command reads the GDS and not the extracted netlist, so signoff/pending lists both rows as a tool item and tests/test_layout_ensil_rf.py holds the built GDS to them.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS found no rppd in the layout | tools/extblock.py grew EXTBlock from GatPoly alone, and Magic writes an rppd body on PolyRes only, so EXTBlock covered the heads and not the bodies | EXTBlock is grown from PolyRes together with the heads |
+| LVS: a device of the output row reached VSS only through the substrate | the output row's ring was a tie island with no metal to the rest of VSS | metal1 links join it to the core ring |
+| DRN to MID was 364 fF and SRC to MID 182 fF | drain and source stripes ran side by side on metal2 from every finger to buses below the row | drains up, sources down, and drain and source vias at opposite ends of the fingers (91 and 45 fF, most of it inside the groups) |
+| DRN to STACK 90 fF, VG to REPLICA and GATE 48 fF | metal3 buses 0.3 um apart, where Magic puts 0.15 fF/um, over 108 um in every row | main drain bus alone on metal4, gate buses 1 um or more from other metal3 (19 and 18 fF) |
+| LVS: MID shorted to VSS | a metal5 MID strap ran under the bottom plate of a decoupling unit that overlapped the core | decoupling kept below the core |
+| LVS: the decoupling floated | a TopVia2 area of 1.7 um is below the 1.9 um that Magic needs for one cut, and it silently draws none | wider area, and the script stops on any via area too small for its cut |
+| TM1.b notches | MIM units placed edge to edge leave 1.6 um between their top plates | the plates of every array are joined over the gaps |
+| MIM.e | TopMetal1 0.2 um outside the edge of a small MIM unit | that unit was left out |
+| LOAD to G3 7.3 fF, 0.6 dB of gain | the output row's drain bus lay next to its gate bus | the output row turned round, 4.0 fF |
