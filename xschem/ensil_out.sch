@@ -83,11 +83,12 @@ spiceprefix=X
 }
 T {134 ohm, drain IM3 offsets M3's gm IM3
 M3 keeps 0.69 V above vdss at ss_hot} 700 -300 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 760 -100 3 0 {name=CO
-w=35u
-l=35u
+C {sg13g2_pr/cap_cmim.sym} 760 -100 3 0 {name=CO[3:0]
+w=17.5u
+l=17.5u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
-T {1.8 pF into the mixer's 200 fF} 700 -60 0 0 0.3 0.3 {layer=4}
+T {1.8 pF into the mixer's 200 fF,
+as four 17.5 um MIM units} 700 -60 0 0 0.3 0.3 {layer=4}
