@@ -3,7 +3,7 @@ BUILD := build
 COILS := coil_lg coil_ls coil_ld
 CELLS := ensil_iref ensil_bias ensil_core ensil_out
 
-.PHONY: all coils bench-coils netlists layout layout-png test lna signoff crossings clean need-kit
+.PHONY: all coils bench-coils netlists layout layout-png test lna signoff crossings twotone compression clean need-kit
 
 # tools and kit, each named when missing
 need-kit:
@@ -57,6 +57,14 @@ signoff: all | need-signoff need-ngspice
 # outside CI: every row at the crossings of the specification's ranges
 crossings: all | need-signoff need-ngspice
 	$(PYTHON) tools/crossings.py
+
+# linearity records at the five corners, outside CI
+LINEARITY_JOBS ?= 2
+
+twotone compression: all | need-signoff need-ngspice
+	mkdir -p $(BUILD)/linearity
+	signoff sim benches/linearity.toml $@ -j $(LINEARITY_JOBS) --out $(BUILD)/linearity/$@ >$(BUILD)/linearity/$@.txt 2>&1; \
+	status=$$?; cat $(BUILD)/linearity/$@.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD)

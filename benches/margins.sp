@@ -32,19 +32,20 @@ xp_m2 d_m2 g_m2 s_m2 0 sg13_lv_nmos w=4u l=0.13u ng=4
 eg_md g_md 0 ibo 0 1
 ed_md d_md 0 ibo 0 1
 es_md s_md 0 0 0 1
-xp_md d_md g_md s_md 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xp_md d_md g_md s_md 0 sg13_lv_nmos w=2u l=0.13u ng=2
+* M3's gate sits behind RB, which carries no direct current, so it is at IBO
 eg_m3 g_m3 0 ibo 0 1
 ed_m3 d_m3 0 xrf.load 0 1
 es_m3 s_m3 0 0 0 1
 xp_m3 d_m3 g_m3 s_m3 0 sg13_lv_nmos w=4u l=0.13u ng=4
-eg_mpc g_mpc 0 xiref.pgate 0 1
+eg_mpc g_mpc 0 xiref.mirror_gate 0 1
 ed_mpc d_mpc 0 ibc 0 1
 es_mpc s_mpc 0 vdd 0 1
-xp_mpc d_mpc g_mpc s_mpc vdd sg13_lv_pmos w=80u l=2u ng=8
-eg_mpo g_mpo 0 xiref.pgate 0 1
+xp_mpc d_mpc g_mpc s_mpc vdd sg13_lv_pmos w=80u l=1u ng=8
+eg_mpo g_mpo 0 xiref.mirror_gate 0 1
 ed_mpo d_mpo 0 ibo 0 1
 es_mpo s_mpo 0 vdd 0 1
-xp_mpo d_mpo g_mpo s_mpo vdd sg13_lv_pmos w=80u l=2u ng=8
+xp_mpo d_mpo g_mpo s_mpo vdd sg13_lv_pmos w=80u l=1u ng=8
 
 .control
 op

@@ -1,0 +1,36 @@
+ENSIL reference start-up from its zero-current state with the supply already up
+.include ../spice/ensil_rf.spice
+
+vdd VDD 0 dc {vdd}
+
+* the reference drives the signal path through a probe in IBC
+xiref VDD 0 IBC IBO ensil_iref
+vprobe IBC IBCRF 0
+xrf VDD 0 IBCRF IBO GIN SRC DRN OUT ensil_rf
+xcoils RFIN GIN SRC 0 VDD DRN ensil_coils
+rsource RFIN 0 50
+cload OUT 0 200f
+rload OUT 0 2k
+
+* loop held at zero current while the operating point is found, released at t = 0
+* with no supply edge, so only the start-up path (or leakage when hot) can start it
+.ic v(xiref.MIRROR_GATE)={vdd} v(xiref.NARROW_DRAIN)=0 v(xiref.PAIR_GATE)=0
+
+.save i(vprobe)
+
+.control
+tran 2n 4u
+meas tran settled_a avg i(vprobe) from=3.5u to=4u
+meas tran early_a find i(vprobe) at=1u
+
+* a loop that stays off leaks well under 100 uA, so the settled value is floored there
+* to keep an off loop from reading as settled
+let reference_a = settled_a
+if reference_a < 100e-6
+  let reference_a = 100e-6
+end
+let iref_fraction = early_a / reference_a
+let iref_ua = settled_a * 1e6
+print iref_fraction iref_ua
+.endc
+.end

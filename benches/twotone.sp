@@ -1,0 +1,52 @@
+ENSIL two-tone intermodulation at 2.44 and 2.45 GHz
+.include ensil_amp_lines.spice
+.include ../spice/ensil_lna.spice
+
+vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
+xlna VDD 0 RFIN OUT ensil_lna
+
+* two equal tones behind 50 ohm, levels set below
+vlow P1 P2 dc 0 sin(0 0 2.44e9)
+vhigh P2 0 dc 0 sin(0 0 2.45e9)
+rsource P1 RFIN 50
+xesdp VDD RFIN 0 diodevdd_2kv
+xesdn VDD RFIN 0 diodevss_2kv
+
+* mixer input
+cload OUT 0 200f
+rload OUT 0 2k
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* operating point
+op
+let supply_ma = -i(vdd) * 1e3
+print supply_ma
+set supply_op_ma = $&supply_ma
+let supply_v = v(vdd)
+set supply_v = $&supply_v
+
+* the same bias from a settled start-up
+tran 20n 8u
+meas tran supply_tran avg i(vdd) from=7.5u to=8u
+let drift = abs(-supply_tran * 1e3 / $supply_op_ma - 1)
+if drift > 0.05
+  echo "Error: the supply draws $supply_op_ma mA at the operating point, not what the start-up settles to"
+end
+
+* Each level restarts from the operating point with a flat supply, because a second transient in
+* the same run starts from a wrong operating point unless the circuit is reset.
+foreach level -40 -36 -32
+  reset
+  alter @vdd[pwl] = [ 0 $supply_v 1 $supply_v ]
+  let emf = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
+  alter @vlow[sin] = [ 0 $&emf 2.44e9 ]
+  alter @vhigh[sin] = [ 0 $&emf 2.45e9 ]
+  tran 5p 300n 99n
+  wrdata twotone{$level}.txt v(p1) v(out)
+  destroy
+end
+.endc
+.end
