@@ -12,7 +12,7 @@ need-kit:
 need-%:
 	@command -v $* >/dev/null 2>&1 || { echo "make: $* is not on PATH, and this target needs it" >&2; exit 1; }
 
-all: coils netlists layout $(BUILD)/spice/ensil_rf.spice
+all: coils netlists layout $(BUILD)/spice/ensil_rf.spice $(BUILD)/spice/ensil_amp.spice
 
 # coil subcircuits
 coils: $(COILS:%=$(BUILD)/coils/%.spice) $(BUILD)/coils/ensil_coils.spice
@@ -32,13 +32,22 @@ netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.sh | need-kit need-xschem
 	sh xschem/netlist.sh $* $(BUILD)/xschem
 
-# drawn cell and the netlist that LVS compares it with
-layout: $(BUILD)/gds/ensil_rf.gds
+# drawn cells and the netlists that LVS compares them with
+DRAWN := ensil_rf ensil_iref ensil_amp
 
-$(BUILD)/gds/ensil_rf.gds: layout/ensil_rf.tcl layout/magic.sh tools/extblock.py | need-kit need-magic
-	sh layout/magic.sh ensil_rf $(BUILD)/gds
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/magic.sh tools/extblock.py | need-kit need-magic
+	sh layout/magic.sh $* $(BUILD)/gds
+
+# ensil_amp reads the GDS of the two cells it places
+$(BUILD)/gds/ensil_amp.gds: $(BUILD)/gds/ensil_rf.gds $(BUILD)/gds/ensil_iref.gds
 
 $(BUILD)/spice/ensil_rf.spice: $(BUILD)/xschem/ensil_bias.spice $(BUILD)/xschem/ensil_core.spice $(BUILD)/xschem/ensil_out.spice spice/ensil_rf.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+$(BUILD)/spice/ensil_amp.spice: $(BUILD)/xschem/ensil_iref.spice $(BUILD)/spice/ensil_rf.spice spice/ensil_amp.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 

@@ -21,6 +21,9 @@ def add_extblock(path):
     if poly_index is not None and marker_index is not None:
         target = layout.layer(*EXTBLOCK)
         for cell in layout.each_cell():
+            # cells read back from a built GDS have theirs already
+            if not cell.shapes(target).is_empty():
+                continue
             poly = db.Region(cell.shapes(poly_index))
             marker = db.Region(cell.shapes(marker_index))
             if marker.is_empty():

@@ -1,0 +1,60 @@
+drc off
+random seed 1
+
+# both cells as built, kept as their GDS
+gds readonly true
+gds rescale false
+gds read ensil_rf.gds
+gds read ensil_iref.gds
+
+load ensil_amp -silent
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc place {cell x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+}
+
+# ensil_rf below, the reference above it
+set rf_top 150.0
+set iref_y 170.0
+place ensil_rf 0 0
+place ensil_iref 0 $iref_y
+
+# TopMetal2 straps from each top-edge pad of ensil_rf to the pad above it
+set straps {
+    VSS 1.0 7.0
+    IBC 18.0 24.0
+    IBO 109.5 115.5
+    VDD 192.0 200.0
+}
+foreach {name x1 x2} $straps {
+    rect metal7 $x1 [expr {$rf_top - 4.0}] $x2 [expr {$iref_y + 4.0}]
+    box ${x1}um [expr {$rf_top + 8.0}]um ${x2}um [expr {$rf_top + 12.0}]um
+    label $name c metal7
+}
+
+# ports on ensil_rf's pads
+foreach {name x1 y1 x2 y2} {
+    GIN 1.0 70.0 11.0 80.0
+    SRC 1.0 1.0 13.0 13.0
+    DRN 189.0 70.0 199.0 80.0
+    OUT 171.0 139.0 181.0 149.0
+} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c metal7
+}
+set order 1
+foreach name {VDD VSS GIN SRC DRN OUT} {
+    port $name make $order
+    incr order
+}
+
+save ensil_amp
+gds write ensil_amp
+quit -noprompt
