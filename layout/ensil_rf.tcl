@@ -135,7 +135,7 @@ proc dummy_wiring {x0 y0} {
     gate_to $x0 $y0 tie
 }
 
-# roles: source, drain and gate target of each kind of group
+# roles: source, drain and gate target of each kind of group, and its fingers (4 if not given)
 proc draw_row {prefix x y pattern roles {vias {viasrc +1 viadrn -1}}} {
     global pitch
     set column 0
@@ -146,9 +146,15 @@ proc draw_row {prefix x y pattern roles {vias {viasrc +1 viadrn -1}}} {
             magic::gencell sg13g2::sg13_lv_nmos ${prefix}_$column w 1 l 0.13 nf 4 guard 0 conn_gates 1 botc 0 viagate 0 viasrc 0 viadrn 0
             dummy_wiring $x0 $y
         } else {
-            magic::gencell sg13g2::sg13_lv_nmos ${prefix}_$column w 1 l 0.13 nf 4 guard 0 conn_gates 1 botc 0 viagate 0 {*}$vias
-            lassign [dict get $roles $kind] source drain gate
-            for {set k 0} {$k < 5} {incr k} {
+            lassign [dict get $roles $kind] source drain gate fingers
+            if {$fingers eq ""} {
+                set fingers 4
+            }
+            # a group of fewer fingers keeps the row's finger grid, centred in its place
+            set x0 [expr {$x0 + 0.51 * (4 - $fingers) / 2}]
+            box ${x0}um ${y}um ${x0}um ${y}um
+            magic::gencell sg13g2::sg13_lv_nmos ${prefix}_$column w 1 l 0.13 nf $fingers guard 0 conn_gates 1 botc 0 viagate 0 {*}$vias
+            for {set k 0} {$k <= $fingers} {incr k} {
                 stripe_to $x0 $y $k [expr {$k % 2 ? $source : $drain}]
             }
             gate_to $x0 $y $gate
@@ -256,9 +262,12 @@ for {set column 3} {$column < $columns} {incr column 5} {
 }
 
 # input: CIN under GIN, CEX, SRC pad
-proc cap {name size x y} {
+proc cap {name size x y {length ""}} {
+    if {$length eq ""} {
+        set length $size
+    }
     box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::cap_cmim $name w $size l $size
+    magic::gencell sg13g2::cap_cmim $name w $size l $length
 }
 
 foreach {i j} {0 0 1 0 0 1 1 1} {
@@ -436,12 +445,13 @@ rect metal5 60.0 [expr {$ring_top - 0.4}] 100.0 97.6
 rect metal5 60.0 28.2 62.0 [expr {$ring_bottom + 0.3}]
 stack 1 5 60.0 [expr {$ring_bottom - 0.1}] 62.0 [expr {$ring_bottom + 0.4}]
 
-# output stage
+# output stage: ten M3 groups with the half-group MD at the centre
 set out_x 111.0
 set out_y 100.7
-set out_pattern d[string repeat m 9]x[string repeat m 9]d
+set out_pattern d[string repeat m 5]x[string repeat m 5]d
+set md_column 6
 set out_right [expr {$out_x + $pitch * ([string length $out_pattern] - 1) + 2.34}]
-draw_row m3row $out_x $out_y $out_pattern {m {a1 b1 g1} x {a1 b2 g2}} {viasrc -1 viadrn +1}
+draw_row m3row $out_x $out_y $out_pattern {m {a1 b1 g1} x {a1 b2 g2 2}} {viasrc -1 viadrn +1}
 set out_ring_left [expr {$out_x - 1.4}]
 set out_ring_right [expr {$out_right + 1.0}]
 set out_ring_bottom [expr {$out_y + $tie_below - 0.15}]
@@ -449,7 +459,7 @@ set out_ring_top [expr {$out_y + $tie_above + 0.15}]
 ring $out_ring_left $out_ring_bottom $out_ring_right $out_ring_top
 
 set lane(IBO) {110.2 110.8}
-set md_right [expr {$out_x + $pitch * 10 + 2.34}]
+set md_right [expr {$out_x + $pitch * $md_column + 0.51 + 1.32}]
 bus $out_ring_left $out_ring_right $out_y a1
 bus $out_x $out_right $out_y b1
 bus [lindex $lane(IBO) 0] $md_right $out_y b2
@@ -461,13 +471,13 @@ foreach x [list $out_ring_left [expr {$out_ring_right - 0.3}]] {
     lassign [crossing $out_y a1] yc half
     stack 1 3 [expr {$x - 0.15}] [expr {$yc - $half}] [expr {$x + 0.45}] [expr {$yc + $half}]
 }
-foreach x {112.0 138.0 164.0} {
+foreach x {112.0 128.0 144.0} {
     rect metal1 $x [expr {$ring_top - 0.3}] [expr {$x + 1.0}] [expr {$out_ring_bottom + 0.3}]
 }
 
 # LOAD straps and bar under CO
 set load_bar {112.0 108.6 166.0 111.2}
-foreach column {2 6 14 18} {
+foreach column {2 4 8 10} {
     set xc [expr {$out_x + $pitch * $column + 1.17}]
     collector [expr {$xc - 0.3}] [expr {$xc + 0.3}] [lowest [crossing $out_y b1]] [lindex $load_bar 3] [crossing $out_y b1]
 }
@@ -485,9 +495,21 @@ rect metal5 166.4 138.0 182.0 149.4
 stack 5 7 170.5 138.5 181.5 149.0
 rect metal7 170.0 138.0 182.0 150.0
 
-# RB from IBO to G3
+# Every dummy bar is shorted to VSS by a metal2 strap from its top head down to a tie.
+proc dummy_bar {name length x y tie_y} {
+    resistor $name 0.5 $length $x $y
+    set xc [expr {$x + 0.25}]
+    rect metal2 [expr {$xc - 0.15}] [expr {$tie_y - 0.1}] [expr {$xc + 0.15}] [expr {$y + $length + 0.77}]
+    via via1 metal1 metal2 $xc $tie_y
+}
+
+# RB from IBO to G3, between dummies
+set out_tie [expr {$out_ring_top - 0.15}]
+dummy_bar rb_dummy_left 20 108.75 113.0 $out_tie
+rect metal1 108.8 [expr {$out_tie - 0.15}] [expr {$out_ring_left + 0.3}] [expr {$out_tie + 0.15}]
 resistor rb_1 0.5 20 112.0 113.0
 resistor rb_2 0.5 20 115.25 113.0
+dummy_bar rb_dummy_right 20 118.5 113.0 $out_tie
 jumper {112.25 133.67} {115.5 133.67}
 collector {*}$lane(IBO) [lowest [crossing $out_y b2]] 150.0 [concat [crossing $out_y b2] [crossing $out_y g2] 113.19 0.2]
 track 113.19 [lindex $lane(IBO) 0] 112.45
@@ -496,12 +518,18 @@ drop 115.5 113.19 [slot_y $out_y g1]
 stack 4 7 109.5 144.3 115.5 149.8
 rect metal7 109.5 144.0 115.5 150.0
 
-# RL
-resistor rl 4 7 117.5 113.0
-stack 2 4 118.0 112.9 121.0 113.5
-rect metal4 118.0 [lindex $load_bar 3] 121.0 113.5
-stack 2 7 117.5 120.4 121.5 122.6
-rect metal7 117.5 120.4 121.5 133.0
+# RL beside the output row, between dummies, with LOAD up into the bar and VDD down to a
+# metal4 line over the core's ring
+set rl_y 99.0
+set core_tie [expr {$ring_top - 0.15}]
+dummy_bar rl_dummy_left 7 148.5 $rl_y $core_tie
+resistor rl 14 7 150.5 $rl_y
+dummy_bar rl_dummy_right 7 166.0 $rl_y $core_tie
+stack 2 4 151.0 [expr {$rl_y + 7.4}] 164.0 [expr {$rl_y + 8.2}]
+rect metal4 151.0 [expr {$rl_y + 7.4}] 164.0 [lindex $load_bar 3]
+rect metal2 151.0 97.0 164.0 [expr {$rl_y + 0.3}]
+stack 2 4 151.0 97.0 164.0 97.8
+rect metal4 151.0 95.8 200.0 97.2
 
 # CC, G3 up to its bottom plate
 cap cc 30 168.8 97.6
@@ -533,12 +561,18 @@ rect metal7 49.2 0 161.0 2.0
 stack 6 7 20.0 16.0 26.0 18.5
 stack 6 7 158.3 0 161.0 18.5
 
-# VDD runs down the right edge to CTR's bottom plate, RQ and the decoupling. It reaches RL on
-# a 2 um strip, because every um2 of it over CO's top plate loads LOAD.
+# decoupling over RB, VSS through the right dummy's strap
+cap decap_4 16 111.2 112.1 28
+stack 2 5 118.45 112.15 119.05 112.75
+
+# VDD runs down the right edge to CTR's bottom plate, RQ, RL and the decoupling. It reaches the
+# unit over RB on a 2 um strip, because every um2 of it over CO's top plate loads LOAD.
 rect metal7 192.0 88.0 200.0 150.0
-rect metal7 117.5 131.0 200.0 133.0
-rect metal5 192.0 86.6 200.0 92.0
+rect metal7 113.0 131.0 200.0 133.0
+stack 6 7 113.0 131.0 126.0 133.0
+rect metal5 192.0 86.6 200.0 97.2
 stack 5 7 192.0 88.0 200.0 92.0
+rect via4 192.5 95.9 199.5 97.1
 rect metal5 190.0 56.0 200.0 63.4
 stack 5 6 190.0 56.0 198.7 60.0
 rect metal6 190.0 40.0 198.7 60.0

@@ -9,4 +9,5 @@ XCD1 VDD VSS cap_cmim w=19.5u l=19.5u m=1
 XCD2 VDD VSS cap_cmim w=19.5u l=19.5u m=1
 XCD3 VDD VSS cap_cmim w=19.5u l=19.5u m=1
 XCD4 VDD VSS cap_cmim w=25u l=25u m=1
+XCD5 VDD VSS cap_cmim w=16u l=28u m=1
 .ends ensil_rf

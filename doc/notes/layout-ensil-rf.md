@@ -20,8 +20,10 @@ ensil_rf is drawn as one cell of 200 by 150 um with its lower left corner at (0,
 | x 157 to 200, y 0 to 42 | VDD decoupling, three 19.5 um units, and RQ beside the DRN collector |
 | x 0 to 55, y 98 to 150 | bias block: the row of poly bars (RV, RG, RF), RC, RS, MS, and the VSS and IBC pads |
 | x 56 to 108, y 98 to 150 | CF, four 25 um units |
-| x 110 to 168, y 97 to 111 | output row (M3 with MD) and the LOAD bar |
-| x 112 to 122, y 113 to 134 | RB and RL |
+| x 110 to 147, y 97 to 109 | output row (M3 with MD) |
+| x 148 to 167, y 98 to 108 | RL between two dummy bars |
+| x 112 to 166, y 108.6 to 111.2 | LOAD bar |
+| x 108 to 129, y 112 to 142 | RB between two dummy bars, under a VDD decoupling unit of 16 by 28 um |
 | x 129 to 166, y 112 to 149 | CO, four 17.5 um units, with the OUT pad (x 170 to 182) at the top edge |
 | x 169 to 200, y 98 to 129 | CC |
 
@@ -36,11 +38,11 @@ ensil_rf is drawn as one cell of 200 by 150 um with its lower left corner at (0,
 | DRN | TopMetal2 | right edge, 12 by 12 centred at y 75 |
 | OUT | TopMetal2 | top edge, x 170 to 182 |
 
-MID, REPLICA, STACK, VG, VC, GATE, FILTER, LOAD and G3 carry labels in the top cell, so the flat extracted netlist keeps their names for the benches' probes.
+MID, REPLICA, STACK, VG, VC, GATE, FILTER, LOAD and G3 carry labels in the top cell, so the flat extracted netlist keeps their names for the benches' probes. The benches probe MID, REPLICA, STACK, VG, VC and LOAD as xrf.NAME. G3 is M3's gate, which ensil_out calls GATE, so the extracted netlist takes the schematic's name for it (xout_gate).
 
 ## Unit-group rows
 
-Every row is unit groups of `sg13_lv_nmos w 1 l 0.13 nf 4` at a pitch of 2.7 um, all in one orientation, with a dummy at each end whose terminals are shorted to VSS. Drains leave a group upwards and sources downwards on metal2, and the generator is told to put the drain vias at the top of each finger and the source vias at the bottom, so drain and source stripes never run side by side outside the device. Each row has its buses above and below it and a tie strip on either side, at a row pitch of 11.3 um.
+Every row is unit groups of `sg13_lv_nmos w 1 l 0.13 nf 4` at a pitch of 2.7 um, all in one orientation, with a dummy at each end whose terminals are shorted to VSS. MD is half a group (`nf 2`), placed on the row's finger grid in the middle of its place, so its two fingers stand where the inner two of a full group would. Drains leave a group upwards and sources downwards on metal2, and the generator is told to put the drain vias at the top of each finger and the source vias at the bottom, so drain and source stripes never run side by side outside the device. Each row has its buses above and below it and a tie strip on either side, at a row pitch of 11.3 um.
 
 | Slot | Centre (um from the row) | Layer, width | M1 rows | M2 rows | Output row |
 |---|---|---|---|---|---|
@@ -59,9 +61,9 @@ MR1's sources go to the tie strip below the row. The output row is turned round 
 |---|---|
 | each M1 row (2) | D, then MR1 at every fifth place from the third among 40 (M1 M1 MR1 M1 M1, eight times), then D |
 | each M2 row (4) | D, then M2 M2 MR2 M2 M2 eight times, then D |
-| output row | D, nine M3 groups, MD, nine M3 groups, D |
+| output row | D, five M3 groups, MD, five M3 groups, D |
 
-Each core row holds 32 main and 8 replica groups, which gives 64 M1 with 16 MR1 and 128 M2 with 32 MR2. The replica places (columns 3, 8, 13, 18, 23, 28, 33 and 38 of 0 to 41) are symmetric about the row's centre, so the replica's centroid is the array's. A tie strip runs between every two rows and a ring surrounds each array, which puts every N+ area within 7.0 um of a tie.
+Each core row holds 32 main and 8 replica groups, which gives 64 M1 with 16 MR1 and 128 M2 with 32 MR2. The output row holds the ten M3 groups (M3[9:0]) with MD at its centre. The replica places (columns 3, 8, 13, 18, 23, 28, 33 and 38 of 0 to 41) are symmetric about the row's centre, so the replica's centroid is the array's. A tie strip runs between every two rows and a ring surrounds each array, which puts every N+ area within 7.0 um of a tie.
 
 ## Metal use per net
 
@@ -74,10 +76,10 @@ Each core row holds 32 main and 8 replica groups, which gives 64 M1 with 16 MR1 
 | DRN | metal4 drain buses of the M2 rows into a metal4 to TopMetal1 collector, TopMetal1 and TopMetal2 planes to CTR, the pad and CC |
 | VC | metal3 gate buses of the M2 rows, a metal4 lane to CVC's top plates and to RV |
 | G3 | metal3 gate bus of the output row, a stack to CC's bottom plate, RB |
-| LOAD | metal3 drain bus of the output row, metal4 straps to a metal4 to TopMetal1 bar, CO's top plates, RL |
+| LOAD | metal3 drain bus of the output row, four metal4 straps (columns 2, 4, 8 and 10) to a metal4 to TopMetal1 bar, CO's top plates, and RL's upper head through a stack into the bar |
 | OUT | CO's bottom plates (metal5), a stack to the TopMetal2 pad |
-| VDD | TopMetal2 down the right edge to CTR's bottom plate, TopMetal1 to RQ and the decoupling, a 2 um TopMetal2 strip to RL, and TopMetal2 along the bottom edge to the unit below CIN |
-| VSS | tie strips and rings (metal1), joined by stacks to the bottom plates of CF, CVC and the decoupling |
+| VDD | TopMetal2 down the right edge to CTR's bottom plate, TopMetal1 to RQ and the decoupling, a metal4 line over the core's ring to RL's lower head, a 2 um TopMetal2 strip over CO to the decoupling unit over RB, and TopMetal2 along the bottom edge to the unit below CIN |
+| VSS | tie strips and rings (metal1), joined by stacks to the bottom plates of CF, CVC and the decoupling, and the metal2 straps of the dummy bars |
 | bias nets | metal3 tracks in the bias block and metal4 lanes beside the core |
 
 ## Passives
@@ -93,41 +95,53 @@ Magic's cap_cmim generator stops at 30 um a side, and LVS adds parallel MIM area
 
 RF is five straight bars of 30 um in series, RB two of 20 um, against one resistor each in the schematic. Every rppd has 'bar 0' and no guard ring of its own. The bars of RV, RG and RF stand in one row with a dummy bar at each end.
 
+RB and RL are ratioed against no other resistor in the cell, so neither needs a common centroid. RB carries no DC current, because it feeds M3's gate from IBO, so its value sets only the corner of the gate feed with CC. RL carries M3's 1.2 mA and sets M3's drain voltage and the stage's gain. It is drawn as one 14 by 7 um body, as in the schematic, where the edge variation of the poly is a small part of the width. Both stand between dummy bars of 0.5 um (20 um long beside RB, 7 um beside RL) so that their outer edges see the same poly as the inner ones. Each dummy is shorted to VSS by a metal2 strap from its upper head down to the nearest ring.
+
 ## Decoupling
 
-spice/ensil_rf.spice holds the decoupling as XCD1 to XCD4 from VDD (top plate) to VSS: three units of 19.5 um and one of 25 um, 2.66 pF in all by the kit's model. They fill the lower right corner and the space below CIN.
+spice/ensil_rf.spice holds the decoupling as XCD1 to XCD5 from VDD (top plate) to VSS, 3.34 pF in all by the kit's model.
+
+| Unit | Size (um) | Place |
+|---|---|---|
+| XCD1 to XCD3 | 19.5 x 19.5 | lower right corner |
+| XCD4 | 25 x 25 | below CIN |
+| XCD5 | 16 x 28 | over RB, left of CO |
+
+XCD5 takes VSS on its bottom plate from the strap of RB's right dummy bar, and VDD on its top plate from the TopMetal2 strip at y 131 to 133. Its top plate keeps 1.7 um from the TopMetal1 of the LOAD bar (TM1.b asks for 1.64 um).
 
 ## Extracted wiring capacitance
 
-Total wiring capacitance per net from the pex check of signoff/ensil_rf.toml (Magic, capacitance only, 2026-12-25), and the gain at tt when that net's wiring capacitance is taken out of the extracted netlist (ac bench in ngspice, extracted cell, 2026-12-25):
+Total wiring capacitance per net from the pex check of `signoff run signoff/ensil_rf.toml` (Magic, capacitance only, 2026-12-25), and the gain and S11 at tt when that net's wiring capacitances are taken out of the extracted netlist (the same run's ac deck in ngspice, extracted cell, 2026-12-25):
 
-| Net | Wiring (fF) | Largest parts (fF) | Gain without it (dB) |
-|---|---|---|---|
-| GIN | 15 | VG 9, VSS 6 | |
-| VG | 139 | VSS 67, MID 21, SRC 16 | 17.59, and S11 -12.2 dB |
-| SRC | 104 | MID 42, VSS 40, VG 16 | 17.15 |
-| MID | 293 | DRN 86, VSS 72, REPLICA 42, SRC 42 | 17.83 |
-| DRN | 222 | MID 86, VSS 62, VC 39 | 17.81 |
-| VC | 230 | VSS 109, DRN 39 | 17.59 |
-| G3 | 39 | VSS 31, LOAD 4 | 17.77 |
-| LOAD | 56 | VSS 33, OUT 11 | 17.97 |
-| OUT | 29 | VSS 17, LOAD 11 | 17.27 |
+| Net | Wiring (fF) | Largest parts (fF) | Gain without it (dB) | S11 without it (dB) |
+|---|---|---|---|---|
+| GIN | 15 | VG 9, VSS 6 | 20.12 | -22.1 |
+| VG | 139 | VSS 67, MID 20, SRC 16, REPLICA 12 | 20.54 | -23.6 |
+| SRC | 104 | MID 42, VSS 40, VG 16 | 20.25 | -21.7 |
+| MID | 293 | DRN 86, VSS 72, REPLICA 42, SRC 42 | 20.46 | -24.4 |
+| DRN | 223 | MID 86, VSS 61, VC 39, STACK 19 | 20.66 | -19.4 |
+| VC | 230 | VSS 109, DRN 39, MID 25, STACK 24 | 20.71 | -20.7 |
+| G3 | 33 | VSS 23, LOAD 3, VDD 3, DRN 3 | 20.73 | -20.0 |
+| LOAD | 52 | VSS 26, OUT 11, VDD 6, G3 3 | 20.53 | -20.9 |
+| OUT | 31 | VSS 19, LOAD 11 | 20.31 | -21.1 |
 
-The whole cell gives 16.95 dB with all of it. Most of DRN to MID and of MID to SRC lies inside the unit groups, between the metal1 source and drain columns and the gate fingers. VG's share to VSS is mostly CIN's bottom plate, which the schematic puts on VG.
+The whole cell gives 20.11 dB and -21.09 dB with all of it, and 21.93 dB and -20.25 dB with none. Most of DRN to MID and of MID to SRC lies inside the unit groups, between the metal1 source and drain columns and the gate fingers. VG's share to VSS is mostly CIN's bottom plate, which the schematic puts on VG. DRN, VC and G3 cost about 0.6 dB each, because each adds capacitance to the DRN tank (VC through its 39 fF to DRN, G3 through CC), which moves the peak of the gain from 2.51 GHz in the schematic to 2.30 GHz in the extracted cell at tt.
 
 ## Results
 
-ac bench of signoff/ensil_rf.toml (2026-12-25), the extracted cell against its schematic (build/spice/ensil_rf.spice, no wire loads). In these runs M1 draws 0.68 mA at tt rather than about 2.6 mA, because IBC brings 164 uA (startup bench, tt, schematic, 2026-12-25) into a replica sized for 640 uA, so all of these gains are low for the bias and not for the layout.
+The ac bench on the extracted cell comes from `signoff run signoff/ensil_rf.toml` (2026-12-25), and on its schematic (build/spice/ensil_rf.spice, no wire loads) from `signoff sim signoff/ensil_rf.toml ac --schematic` on the same day. Both runs take ensil_iref from its schematic, which brings 643 uA into IBC at tt (startup bench of signoff/ensil.toml, tt, schematic, 2026-12-25), and M1 draws the same current in both (2.56 mA at tt).
 
-| Corner | Gain, schematic (dB) | Gain, extracted (dB) | S11, schematic (dB) | S11, extracted (dB) |
-|---|---|---|---|---|
-| tt | 20.66 | 16.95 | -11.29 | -10.48 |
-| ss_cold | 19.95 | 14.34 | -11.09 | -9.12 |
-| ss_hot | 18.44 | 12.91 | -11.68 | -10.03 |
-| ff_cold | 21.61 | 19.73 | -11.10 | -10.59 |
-| ff_hot | 20.56 | 18.67 | -10.59 | -10.73 |
+| Corner | M1 (mA) | Gain, schematic (dB) | Gain, extracted (dB) | S11, schematic (dB) | S11, extracted (dB) |
+|---|---|---|---|---|---|
+| tt | 2.56 | 21.43 | 20.11 | -20.26 | -21.09 |
+| ss_cold | 1.88 | 21.30 | 17.98 | -23.05 | -17.15 |
+| ss_hot | 2.48 | 20.31 | 16.98 | -25.52 | -19.43 |
+| ff_cold | 2.74 | 21.03 | 21.70 | -16.55 | -20.46 |
+| ff_hot | 3.49 | 20.57 | 20.96 | -14.55 | -20.56 |
 
-DRC finds no violation, LVS matches 274 devices and 8 ports, and tools/layout_rules.py gives 6.96 um for LU.b and no wide-line space error. signoff does not take the rules bench's figures, because the command reads the GDS and not the extracted netlist, so signoff/pending lists both rows as a tool item and tests/test_layout_ensil_rf.py holds the built GDS to them.
+The gain row (10 dB or more) is met at every corner on the extracted cell, with 7 dB to spare at ss_hot. The layout costs 3.3 dB at the slow corners and adds up to 0.7 dB at the fast ones, because the wiring capacitance on and around DRN pulls the tank down. The schematic's gain peaks at 2.51 GHz at tt, 2.44 GHz at the slow corners (wcs MIM) and 2.60 GHz at the fast ones (bcs MIM), and the extracted cell's peaks lie about 8% lower at each corner (2.30, 2.24 and 2.37 GHz), so only the slow corners fall below the band. CTR is sized for the schematic and does not yet allow for the extracted DRN capacitance. S11 stays below -14 dB everywhere.
+
+DRC finds no violation, LVS matches the 284 devices of the schematic and its 8 ports, and tools/layout_rules.py gives 6.96 um for LU.b and no wide-line space error. signoff does not take the rules bench's figures, because the command reads the GDS and not the extracted netlist, so signoff/pending lists both rows as a tool item and tests/test_layout_ensil_rf.py holds the built GDS to them.
 
 ## Failures met
 
@@ -142,3 +156,6 @@ DRC finds no violation, LVS matches 274 devices and 8 ports, and tools/layout_ru
 | TM1.b notches | MIM units placed edge to edge leave 1.6 um between their top plates | the plates of every array are joined over the gaps |
 | MIM.e | TopMetal1 0.2 um outside the edge of a small MIM unit | that unit was left out |
 | LOAD to G3 7.3 fF, 0.6 dB of gain | the output row's drain bus lay next to its gate bus | the output row turned round, 4.0 fF |
+| LVS: M3 W 72 against 40, MD W 4 against 2, RL W 4 against 14 | the output stage was drawn for the first cut of ensil_out (18 groups, a full-group MD, RL of 450 ohm) | the output row redrawn with ten groups and a half-group MD at its centre, RL as one 14 um body beside the row |
+| TM1.b, 1.6 um | the top plate of the decoupling unit over RB stood 1.6 um from the TopMetal1 of the LOAD bar | the unit moved up by 0.1 um |
+| M2.b notch | the stack that takes VSS to that unit's bottom plate stopped 0.2 um short of the dummy bar's head | the stack moved down, 0.25 um from the head |
