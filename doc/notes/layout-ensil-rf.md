@@ -141,7 +141,7 @@ The ac bench on the extracted cell comes from `signoff run signoff/ensil_rf.toml
 
 The gain row (10 dB or more) is met at every corner on the extracted cell, with 7 dB to spare at ss_hot. The layout costs 3.3 dB at the slow corners and adds up to 0.7 dB at the fast ones, because the wiring capacitance on and around DRN pulls the tank down. The schematic's gain peaks at 2.51 GHz at tt, 2.44 GHz at the slow corners (wcs MIM) and 2.60 GHz at the fast ones (bcs MIM), and the extracted cell's peaks lie about 8% lower at each corner (2.30, 2.24 and 2.37 GHz), so only the slow corners fall below the band. CTR is sized for the schematic and does not yet allow for the extracted DRN capacitance. S11 stays below -14 dB everywhere.
 
-DRC finds no violation, LVS matches the 284 devices of the schematic and its 8 ports, and tools/layout_rules.py gives 6.96 um for LU.b and no wide-line space error. signoff does not take the rules bench's figures, because the command reads the GDS and not the extracted netlist, so signoff/pending lists both rows as a tool item and tests/test_layout_ensil_rf.py holds the built GDS to them.
+DRC finds no violation, LVS matches the 284 devices of the schematic and its 8 ports, and tools/layout_rules.py gives 6.96 um for LU.b and no wide-line space error. signoff does not take the rules bench's figures, because the command reads the GDS and not the extracted netlist, so signoff/pending lists both rows as a tool item and tests/test_layout_drawn.py holds the built GDS to them.
 
 ## Failures met
 
