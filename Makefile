@@ -12,7 +12,7 @@ need-kit:
 need-%:
 	@command -v $* >/dev/null 2>&1 || { echo "make: $* is not on PATH, and this target needs it" >&2; exit 1; }
 
-all: coils netlists layout $(BUILD)/spice/ensil_rf.spice $(BUILD)/spice/ensil_amp.spice
+all: coils netlists layout $(BUILD)/spice/ensil_iref.spice $(BUILD)/spice/ensil_rf.spice $(BUILD)/spice/ensil_amp.spice
 
 # coil subcircuits
 coils: $(COILS:%=$(BUILD)/coils/%.spice) $(BUILD)/coils/ensil_coils.spice
@@ -46,6 +46,10 @@ $(BUILD)/gds/ensil_amp.gds: $(BUILD)/gds/ensil_rf.gds $(BUILD)/gds/ensil_iref.gd
 $(BUILD)/spice/ensil_rf.spice: $(BUILD)/xschem/ensil_bias.spice $(BUILD)/xschem/ensil_core.spice $(BUILD)/xschem/ensil_out.spice spice/ensil_rf.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+$(BUILD)/spice/ensil_iref.spice: $(BUILD)/xschem/ensil_iref.spice
+	@mkdir -p $(@D)
+	cp $< $@
 
 $(BUILD)/spice/ensil_amp.spice: $(BUILD)/xschem/ensil_iref.spice $(BUILD)/spice/ensil_rf.spice spice/ensil_amp.spice
 	@mkdir -p $(@D)

@@ -1,7 +1,7 @@
-* ensil_amp as the models configuration simulates it, with the estimated loads of the two bias lines
+* ensil_amp as the models configuration simulates it, with the estimated loads of the two bias straps
 * between its cells. spice/ensil_amp.spice holds the same two instances without the loads, because it is
-* the schematic that LVS compares with ensil_amp's layout, and LVS refuses ideal elements.
-.include ../spice/ensil_rf.spice
+* the schematic that LVS compares with ensil_amp's layout, and LVS refuses ideal elements. signoff
+* supplies ensil_iref and ensil_rf, extracted or as schematics.
 
 .subckt ensil_amp VDD VSS GIN SRC DRN OUT
 xiref VDD VSS IBC IBO ensil_iref

@@ -1,5 +1,4 @@
 ENSIL saturation margins of the bias path
-.include ../spice/ensil_rf.spice
 
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 xiref VDD 0 IBC IBO ensil_iref

@@ -1,7 +1,5 @@
 ENSIL reference start-up from a 1 us supply ramp
 
-.include ../spice/ensil_rf.spice
-
 * supply ramp from zero in 1 us
 vdd VDD 0 dc 0 pwl(0 0 1u {vdd})
 

@@ -1,5 +1,4 @@
 ENSIL reference start-up from its zero-current state with the supply already up
-.include ../spice/ensil_rf.spice
 
 vdd VDD 0 dc {vdd}
 
