@@ -32,18 +32,21 @@ netlists: $(CELLS:%=$(BUILD)/xschem/%.spice)
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc xschem/netlist.sh | need-kit need-xschem
 	sh xschem/netlist.sh $* $(BUILD)/xschem
 
-# drawn cell and the netlist that LVS compares it with
-layout: $(BUILD)/gds/ensil_rf.gds
+# drawn cells, and the netlist that LVS compares ensil_rf with
+DRAWN := ensil_rf ensil_iref
 
-$(BUILD)/gds/ensil_rf.gds: layout/ensil_rf.tcl layout/magic.sh tools/extblock.py | need-kit need-magic
-	sh layout/magic.sh ensil_rf $(BUILD)/gds
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.tcl layout/magic.sh tools/extblock.py | need-kit need-magic
+	sh layout/magic.sh $* $(BUILD)/gds
 
 $(BUILD)/spice/ensil_rf.spice: $(BUILD)/xschem/ensil_bias.spice $(BUILD)/xschem/ensil_core.spice $(BUILD)/xschem/ensil_out.spice spice/ensil_rf.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-layout-png: $(BUILD)/gds/ensil_rf.gds
-	$(PYTHON) tools/render_layout.py $< ensil_rf doc/ensil_rf_layout.png
+layout-png: $(DRAWN:%=$(BUILD)/gds/%.gds)
+	$(PYTHON) tools/render_layout.py $(BUILD)/gds/ensil_rf.gds ensil_rf doc/ensil_rf_layout.png
+	$(PYTHON) tools/render_layout.py $(BUILD)/gds/ensil_iref.gds ensil_iref doc/ensil_iref_layout.png
 
 test: all | need-ngspice
 	$(PYTHON) -m pytest -q -rxX tests
