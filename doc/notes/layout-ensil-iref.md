@@ -9,14 +9,14 @@ ensil_iref is drawn as one cell of 200 by 148.43 um with its lower left corner a
 | Region (um) | Contents |
 |---|---|
 | x 0 to 7, y 0 to 6 | VSS pad, a Metal1 to TopMetal2 stack joined to the substrate ring |
-| x 8 to 145, y 3 to 20 | pair array: two rows of 48 unit groups and two dummies, substrate ring and a tie strip between the rows |
+| x 8 to 145, y 3 to 20 | pair array of two rows, each of 48 unit groups and two dummies, in a substrate ring with a tie strip between the rows |
 | x 18 to 24 and x 109.5 to 115.5, y 0 to 6 | IBC and IBO pads, each over a Metal4 lane that rises to the PMOS array |
 | x 59.7 to 64.3, y 8 to 33 | Metal4 lanes of MIRROR_GATE, PAIR_GATE and NARROW_DRAIN between the two arrays |
 | x 146, y 4 to 23 | WIDE_SOURCE collector (Metal4) from the source buses to RB's top head |
 | x 148 to 175, y 2 to 23 | RB (x 157.4 to 165.4) between two dummy bars |
-| x 176 to 191, y 0.6 to 21 | start-up: MSI and MSD on a substrate tie strip, MSU above them in an n-well of its own with a tie |
-| x 2 to 199.6, y 33 to 148.4 | PMOS array in one n-well: ten rows of sixteen units, a two-finger dummy at both ends of each row, n-well tie strips below, between and above the row pairs |
-| x 192 to 200, y 0 to 148 | VDD: a TopMetal2 strap down the right edge, over a Metal3 to TopMetal2 stack (x 193 to 199) on the PMOS array and a Metal1 to TopMetal2 stack for MSU |
+| x 176 to 191, y 0.6 to 21 | start-up devices, with MSI and MSD on a substrate tie strip and MSU above them in an n-well of its own with a tie |
+| x 2 to 199.6, y 33 to 148.4 | PMOS array in one n-well, ten rows of sixteen unit places with a two-finger dummy at both ends of each row, and n-well tie strips below, between and above the row pairs |
+| x 192 to 200, y 0 to 148 | VDD, a TopMetal2 strap down the right edge over a Metal3 to TopMetal2 stack (x 193 to 199) on the PMOS array and a Metal1 to TopMetal2 stack for MSU |
 
 | Port | Layer | Place (um) |
 |---|---|---|
@@ -98,6 +98,8 @@ MSI (w = 4 um, l = 1 um) and MSD (w = 1 um, l = 1 um) stand on a substrate tie s
 ## Planted faults
 
 The two start-up faults in tests/faults/ make the same slip in the schematic and in the layout. In startup_injector_on_pair_gate.patch, MSI's Metal4 drop lands on the upper row's PAIR_GATE bus instead of its MIRROR_GATE bus. In startup_pullup_w_l_swapped.patch, MSU is drawn with w = 10 um and l = 0.15 um in the same place and keeps its drain, source and gate connections. Each patch applies with `git apply --check`, and in a scratch copy built with `make netlists layout` the patched layout matches the patched schematic (`signoff run signoff/ensil_iref.toml --only lvs`, 2026-12-25). The unpatched layout fails LVS against either patched schematic, on the PAIR_GATE and MIRROR_GATE nets and on MSU's size.
+
+signoff/ensil.toml still simulates the schematic, so the layout half of each patch does not reach its rows there. In `signoff run signoff/ensil.toml --only faults` (2026-12-25) neither fault was caught. Under the swapped pull-up, function_tt still gave 20.19 dB against 21.42 dB without the fault, while the same copy draws 31.1 mW at tt (power bench) and IBC reaches 8.05 mA in iref_alone. Under the misrouted injector, startup_release fell to 0.0001 to 0.001 at tt, ss_hot and ff_cold and held at ff_hot, but its ss_cold run stopped with 'Timestep too small' and gave no value, so the row reads as an error rather than a failure.
 
 ## Results
 
