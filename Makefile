@@ -55,8 +55,10 @@ $(BUILD)/spice/ensil_amp.spice: $(BUILD)/xschem/ensil_iref.spice $(BUILD)/spice/
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-layout-png: $(BUILD)/gds/ensil_rf.gds
-	$(PYTHON) tools/render_layout.py $< ensil_rf doc/ensil_rf_layout.png
+layout-png: $(DRAWN:%=$(BUILD)/gds/%.gds)
+	$(PYTHON) tools/render_layout.py $(BUILD)/gds/ensil_rf.gds ensil_rf doc/ensil_rf_layout.png
+	$(PYTHON) tools/render_layout.py $(BUILD)/gds/ensil_iref.gds ensil_iref doc/ensil_iref_layout.png
+	$(PYTHON) tools/render_layout.py $(BUILD)/gds/ensil_amp.gds ensil_amp doc/ensil_amp_layout.png
 
 test: all | need-ngspice
 	$(PYTHON) -m pytest -q -rxX tests

@@ -61,7 +61,16 @@ let m3_margin_mv = (v(d_m3) - v(s_m3) - @n.xp_m3.nsg13_lv_nmos[vdss]) * 1e3
 let mpc_margin_mv = (v(s_mpc) - v(d_mpc) - abs(@n.xp_mpc.nsg13_lv_pmos[vdss])) * 1e3
 let mpo_margin_mv = (v(s_mpo) - v(d_mpo) - abs(@n.xp_mpo.nsg13_lv_pmos[vdss])) * 1e3
 print mr1_margin_mv mr2_margin_mv m1_margin_mv m2_margin_mv md_margin_mv m3_margin_mv mpc_margin_mv mpo_margin_mv
-compose margins values $&mr1_margin_mv $&mr2_margin_mv $&m1_margin_mv $&m2_margin_mv $&md_margin_mv $&m3_margin_mv $&mpc_margin_mv $&mpo_margin_mv
+* indexed, because compose reads a negative value as a subtraction from the one before
+let margins = unitvec(8)
+let margins[0] = mr1_margin_mv
+let margins[1] = mr2_margin_mv
+let margins[2] = m1_margin_mv
+let margins[3] = m2_margin_mv
+let margins[4] = md_margin_mv
+let margins[5] = m3_margin_mv
+let margins[6] = mpc_margin_mv
+let margins[7] = mpo_margin_mv
 let margin_min_mv = vecmin(margins)
 print margin_min_mv
 
