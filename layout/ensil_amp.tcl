@@ -1,7 +1,8 @@
 drc off
 random seed 1
 
-# both cells as built, kept as their GDS
+# both cells as built, kept as their GDS; a device cell that both files hold has the same name
+# and the same shapes in each, and Magic warns that it already exists and keeps the first
 gds readonly true
 gds rescale false
 gds read ensil_rf.gds

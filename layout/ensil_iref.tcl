@@ -1,8 +1,5 @@
 drc off
-
-# the generators name their cells from this seed, and ensil_amp reads the GDS of both drawn
-# cells, so each cell has a seed of its own
-random seed 2
+random seed 1
 load ensil_iref -silent
 snap internal
 

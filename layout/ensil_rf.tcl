@@ -1,7 +1,4 @@
 drc off
-
-# the generators name their cells from this seed, and ensil_amp reads the GDS of both drawn
-# cells, so each cell has a seed of its own
 random seed 1
 load ensil_rf -silent
 snap internal
