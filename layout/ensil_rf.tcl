@@ -278,7 +278,7 @@ rect metal6 0 69.0 12.0 81.0
 stack 6 7 0.5 69.5 11.5 80.5
 rect metal7 0 69.0 12.0 81.0
 
-cap cex 14.5 28.0 34.0
+cap cex 13.5 29.0 35.0
 rect metal6 31.0 48.8 40.0 52.9
 rect metal5 31.0 51.2 40.0 53.9
 rect via5 31.5 51.3 39.5 52.4
@@ -300,15 +300,15 @@ rect metal6 48.8 28.6 53.0 31.0
 rect metal6 50.8 27.0 53.0 28.6
 stack 4 6 48.8 29.0 50.4 30.6
 
-# drain collector and CTR under DRN
-cap ctr 22 176.8 63.4
+# drain collector and CTR under DRN, CTR against the right edge and centred on the pad
+cap ctr 19.5 179.3 64.65
 set drn_bottom [expr {[slot_y $row_y(2) d1] - 0.6}]
 set drn_top [expr {[slot_y $row_y(5) d1] + 0.6}]
 stack 4 6 [lindex $lane(DRN) 0] $drn_bottom [lindex $lane(DRN) 1] $drn_top
-rect metal6 [lindex $lane(DRN) 0] 64.2 178.0 85.8
+rect metal6 [lindex $lane(DRN) 0] 65.45 180.5 84.55
 rect metal7 [lindex $lane(DRN) 0] 66.0 200.0 84.0
 stack 6 7 [lindex $lane(DRN) 0] 66.0 [lindex $lane(DRN) 1] 84.0
-stack 6 7 178.0 66.0 199.0 84.0
+stack 6 7 180.5 66.0 199.0 84.0
 
 # bias block above CIN
 proc resistor {name width length x y} {
@@ -537,7 +537,7 @@ lassign [crossing $out_y g1] yc half
 stack 3 5 169.0 [expr {$yc - 0.5}] 172.0 [expr {$yc + 0.5}]
 
 # DRN to CC, and RQ
-rect metal6 178.0 85.0 190.0 99.0
+rect metal6 180.5 84.0 190.0 99.0
 resistor rq 2 2.8 175.0 54.5
 stack 2 4 172.0 57.6 176.9 58.4
 stack 2 6 175.0 52.5 177.6 54.9
@@ -570,10 +570,10 @@ stack 2 5 118.45 112.15 119.05 112.75
 rect metal7 192.0 88.0 200.0 150.0
 rect metal7 113.0 131.0 200.0 133.0
 stack 6 7 113.0 131.0 126.0 133.0
-rect metal5 192.0 86.6 200.0 97.2
+rect metal5 192.0 85.35 200.0 97.2
 stack 5 7 192.0 88.0 200.0 92.0
 rect via4 192.5 95.9 199.5 97.1
-rect metal5 190.0 56.0 200.0 63.4
+rect metal5 190.0 56.0 200.0 64.65
 stack 5 6 190.0 56.0 198.7 60.0
 rect metal6 190.0 40.0 198.7 60.0
 

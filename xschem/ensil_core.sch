@@ -41,14 +41,15 @@ C {iopin.sym} 500 100 1 0 {name=p6 lab=SRC sim_pinnumber=6}
 C {opin.sym} 800 -340 0 0 {name=p7 lab=DRN sim_pinnumber=7}
 C {opin.sym} 800 -180 0 0 {name=p8 lab=MID sim_pinnumber=8}
 C {sg13g2_pr/cap_cmim.sym} 440 -400 2 0 {name=CTR
-w=22u
-l=22u
+w=19.5u
+l=19.5u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
-T {tunes coil_ld} 240 -420 0 0 0.25 0.25 {layer=4}
-T {to 2.44 GHz} 240 -402 0 0 0.25 0.25 {layer=4}
+T {tunes coil_ld to 2.44 GHz} 120 -438 0 0 0.25 0.25 {layer=4}
+T {at tt with the drawn} 120 -420 0 0 0.25 0.25 {layer=4}
+T {wiring on DRN (223 fF)} 120 -402 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} 560 -400 2 0 {name=RQ
 w=2u
 l=2.8u
@@ -102,11 +103,12 @@ spiceprefix=X
 T {2.4 pF DC block} 110 -80 0 0 0.25 0.25 {layer=4}
 T {four 20 um units} 110 -62 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 400 -40 0 0 {name=CEX
-w=14.5u
-l=14.5u
+w=13.5u
+l=13.5u
 m=1
 model=cap_cmim
 spiceprefix=X
 }
-T {sets Ct for 2.44 GHz} 200 60 0 0 0.25 0.25 {layer=4}
-T {with coil_lg} 200 78 0 0 0.25 0.25 {layer=4}
+T {lowest NF with the match} 200 60 0 0 0.25 0.25 {layer=4}
+T {minimum still in band at tt,} 200 78 0 0 0.25 0.25 {layer=4}
+T {drawn gate wiring included} 200 96 0 0 0.25 0.25 {layer=4}

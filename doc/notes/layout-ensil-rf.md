@@ -10,12 +10,12 @@ ensil_rf is drawn as one cell of 200 by 150 um with its lower left corner at (0,
 |---|---|
 | x 0 to 47, y 0 to 14 | SRC pad (TopMetal2) in the lower left corner, for the lead of coil_ls |
 | x 1 to 27, y 15 to 42 | VDD decoupling, 25 um unit |
-| x 28 to 44, y 34 to 50 | CEX |
+| x 29 to 44, y 35 to 50 | CEX |
 | x 0 to 43, y 54 to 96 | CIN, four 20 um units, with the GIN pad (x 0 to 12, y 69 to 81) over their top plates |
 | x 44 to 54, y 2 to 146 | metal4 collector lanes of SRC, VG, VC, GATE, REPLICA, STACK and IBC |
 | x 55 to 170, y 28 to 97 | core array: two M1 rows and four M2 rows, with tie strips and ring |
 | x 171 to 174, y 57 to 92 | DRN collector, metal4 to TopMetal1 |
-| x 177 to 200, y 63 to 87 | CTR, with the DRN pad (x 188 to 200, y 69 to 81) over its top plate |
+| x 179 to 200, y 65 to 85 | CTR, with the DRN pad (x 188 to 200, y 69 to 81) over its top plate |
 | x 50 to 155, y 2 to 28 | CVC, four 25 um units |
 | x 157 to 200, y 0 to 42 | VDD decoupling, three 19.5 um units, and RQ beside the DRN collector |
 | x 0 to 55, y 98 to 150 | bias block: the row of poly bars (RV, RG, RF), RC, RS, MS, and the VSS and IBC pads |
@@ -115,31 +115,31 @@ Total wiring capacitance per net from the pex check of `signoff run signoff/ensi
 
 | Net | Wiring (fF) | Largest parts (fF) | Gain without it (dB) | S11 without it (dB) |
 |---|---|---|---|---|
-| GIN | 15 | VG 9, VSS 6 | 20.12 | -22.1 |
-| VG | 139 | VSS 67, MID 20, SRC 16, REPLICA 12 | 20.54 | -23.6 |
-| SRC | 104 | MID 42, VSS 40, VG 16 | 20.25 | -21.7 |
-| MID | 293 | DRN 86, VSS 72, REPLICA 42, SRC 42 | 20.46 | -24.4 |
-| DRN | 223 | MID 86, VSS 61, VC 39, STACK 19 | 20.66 | -19.4 |
-| VC | 230 | VSS 109, DRN 39, MID 25, STACK 24 | 20.71 | -20.7 |
-| G3 | 33 | VSS 23, LOAD 3, VDD 3, DRN 3 | 20.73 | -20.0 |
-| LOAD | 52 | VSS 26, OUT 11, VDD 6, G3 3 | 20.53 | -20.9 |
-| OUT | 31 | VSS 19, LOAD 11 | 20.31 | -21.1 |
+| GIN | 15 | VG 9, VSS 6 | 21.25 | -17.7 |
+| VG | 139 | VSS 67, MID 20, SRC 16, REPLICA 12 | 21.67 | -17.3 |
+| SRC | 104 | MID 42, VSS 40, VG 16 | 21.37 | -17.0 |
+| MID | 293 | DRN 86, VSS 72, REPLICA 42, SRC 42 | 21.13 | -18.3 |
+| DRN | 223 | MID 86, VSS 61, VC 39, STACK 19 | 19.49 | -17.1 |
+| VC | 230 | VSS 109, DRN 39, MID 25, STACK 24 | 21.21 | -16.8 |
+| G3 | 33 | VSS 23, LOAD 3, VDD 3, DRN 3 | 21.36 | -16.7 |
+| LOAD | 52 | VSS 26, OUT 11, VDD 6, G3 3 | 21.58 | -17.1 |
+| OUT | 31 | VSS 19, LOAD 11 | 21.43 | -17.3 |
 
-The whole cell gives 20.11 dB and -21.09 dB with all of it, and 21.93 dB and -20.25 dB with none. Most of DRN to MID and of MID to SRC lies inside the unit groups, between the metal1 source and drain columns and the gate fingers. VG's share to VSS is mostly CIN's bottom plate, which the schematic puts on VG. DRN, VC and G3 cost about 0.6 dB each, because each adds capacitance to the DRN tank (VC through its 39 fF to DRN, G3 through CC), which moves the peak of the gain from 2.51 GHz in the schematic to 2.30 GHz in the extracted cell at tt.
+The whole cell gives 21.24 dB and -17.34 dB with all of it, and 20.19 dB and -14.51 dB with none. Most of DRN to MID and of MID to SRC lies inside the unit groups, between the metal1 source and drain columns and the gate fingers. VG's share to VSS is mostly CIN's bottom plate, which the schematic puts on VG. CTR and CEX are sized for this wiring (see the note on the core retune for the drawn wiring). Taking DRN's wiring out therefore moves the peak of the gain to 2.58 GHz and costs 1.75 dB, while every other net moves the gain by 0.45 dB or less. Before the retune, with CTR at 22 um, the same wiring moved the peak of the gain from 2.51 GHz in the schematic to 2.30 GHz at tt.
 
 ## Results
 
-The ac bench on the extracted cell comes from `signoff run signoff/ensil_rf.toml` (2026-12-25), and on its schematic (build/spice/ensil_rf.spice, no wire loads) from `signoff sim signoff/ensil_rf.toml ac --schematic` on the same day. Both runs take ensil_iref from its schematic, which brings 643 uA into IBC at tt (startup bench of signoff/ensil.toml, tt, schematic, 2026-12-25), and M1 draws the same current in both (2.56 mA at tt).
+The ac bench on the extracted cell comes from `signoff run signoff/ensil_rf.toml` (2026-12-25), and on its schematic (build/spice/ensil_rf.spice, no wire loads) from the same bench through `signoff sim` with --schematic on the same day. Both runs take ensil_iref from its schematic, which brings 643 uA into IBC at tt (startup bench of signoff/ensil.toml, tt, schematic, 2026-12-25), and M1 draws the same current in both (2.56 mA at tt). CTR is 19.5 um and CEX 13.5 um square.
 
 | Corner | M1 (mA) | Gain, schematic (dB) | Gain, extracted (dB) | S11, schematic (dB) | S11, extracted (dB) |
 |---|---|---|---|---|---|
-| tt | 2.56 | 21.43 | 20.11 | -20.26 | -21.09 |
-| ss_cold | 1.88 | 21.30 | 17.98 | -23.05 | -17.15 |
-| ss_hot | 2.48 | 20.31 | 16.98 | -25.52 | -19.43 |
-| ff_cold | 2.74 | 21.03 | 21.70 | -16.55 | -20.46 |
-| ff_hot | 3.49 | 20.57 | 20.96 | -14.55 | -20.56 |
+| tt | 2.56 | 19.32 | 21.24 | -15.08 | -17.34 |
+| ss_cold | 1.88 | 19.44 | 20.55 | -19.30 | -16.38 |
+| ss_hot | 2.48 | 18.80 | 19.32 | -17.16 | -18.49 |
+| ff_cold | 2.74 | 18.98 | 21.49 | -13.38 | -15.98 |
+| ff_hot | 3.49 | 18.60 | 20.88 | -11.82 | -15.38 |
 
-The gain row (10 dB or more) is met at every corner on the extracted cell, with 7 dB to spare at ss_hot. The layout costs 3.3 dB at the slow corners and adds up to 0.7 dB at the fast ones, because the wiring capacitance on and around DRN pulls the tank down. The schematic's gain peaks at 2.51 GHz at tt, 2.44 GHz at the slow corners (wcs MIM) and 2.60 GHz at the fast ones (bcs MIM), and the extracted cell's peaks lie about 8% lower at each corner (2.30, 2.24 and 2.37 GHz), so only the slow corners fall below the band. CTR is sized for the schematic and does not yet allow for the extracted DRN capacitance. S11 stays below -14 dB everywhere.
+The gain row (10 dB or more) is met at every corner on the extracted cell, with 9.3 dB to spare at ss_hot, and the gain stays at 18 dB or more everywhere. The extracted cell's gain peaks at 2.44 GHz at tt, 2.37 to 2.38 GHz at the slow corners (wcs MIM) and 2.50 GHz at the fast ones (bcs MIM). The schematic, which lacks the wiring that CTR allows for, peaks at 2.61 to 2.77 GHz. S11 stays below -15 dB on the extracted cell. The noise figure on the extracted cell is 1.64 to 3.27 dB over the corners, and the note on the core retune gives it per corner.
 
 DRC finds no violation, LVS matches the 284 devices of the schematic and its 8 ports, and tools/layout_rules.py gives 6.96 um for LU.b and no wide-line space error. signoff does not take the rules bench's figures, because the command reads the GDS and not the extracted netlist, so signoff/pending lists both rows as a tool item and tests/test_layout_drawn.py holds the built GDS to them.
 
@@ -159,3 +159,4 @@ DRC finds no violation, LVS matches the 284 devices of the schematic and its 8 p
 | LVS: M3 W 72 against 40, MD W 4 against 2, RL W 4 against 14 | the output stage was drawn for the first cut of ensil_out (18 groups, a full-group MD, RL of 450 ohm) | the output row redrawn with ten groups and a half-group MD at its centre, RL as one 14 um body beside the row |
 | TM1.b, 1.6 um | the top plate of the decoupling unit over RB stood 1.6 um from the TopMetal1 of the LOAD bar | the unit moved up by 0.1 um |
 | M2.b notch | the stack that takes VSS to that unit's bottom plate stopped 0.2 um short of the dummy bar's head | the stack moved down, 0.25 um from the head |
+| Gain of 16.98 dB at ss_hot and 17.98 dB at ss_cold on the extracted cell | CTR and CEX were sized on the schematic, and the 223 fF of wiring on DRN pulled the tank to 2.30 GHz at tt and 2.24 GHz at the slow corners | CTR 19.5 um and CEX 13.5 um, with the straps to CTR extended (note on the core retune for the drawn wiring) |
