@@ -11,14 +11,16 @@ rsource RFIN 0 50
 cload OUT 0 200f
 rload OUT 0 2k
 
-* loop held at zero current while the operating point is found, released at t = 0
-* with no supply edge, so only the start-up path (or leakage when hot) can start it
+* released at t = 0 from zero current with the supply already up and no supply edge, so only the
+* start-up path (or leakage when hot) can start the loop. The loop nodes start where an off loop sits
+* and every other node at 0 V (uic), because a transient from the held operating point stops on a
+* time step too small once the start-up path is miswired.
 .ic v(xiref.MIRROR_GATE)={vdd} v(xiref.NARROW_DRAIN)=0 v(xiref.PAIR_GATE)=0
 
 .save i(vprobe)
 
 .control
-tran 2n 4u
+tran 2n 4u uic
 meas tran settled_a avg i(vprobe) from=3.5u to=4u
 meas tran early_a find i(vprobe) at=1u
 
