@@ -6,8 +6,9 @@ ENSIL amplifies a 2.44 GHz tone after a cold start
 vdd VDD 0 dc 0 pwl(0 0 1u {vdd})
 xlna VDD 0 RFIN OUT ensil_lna
 
-* -40 dBm available from 50 ohm (3.162 mV), from 4.9 us
-vin P1 0 dc 0 sin(0 6.3246m 2.44e9 4.9u)
+* -40 dBm available from 50 ohm (3.162 mV), from 2.9 us, six time constants of the gate filter
+* after the ramp
+vin P1 0 dc 0 sin(0 6.3246m 2.44e9 2.9u)
 rsource P1 RFIN 50
 xesdp VDD RFIN 0 diodevdd_2kv
 xesdn VDD RFIN 0 diodevss_2kv
@@ -19,14 +20,16 @@ rload OUT 0 2k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 5u 4.98u
+* steps up to 10 ns before the tone, which the error control then shortens; the tone gives the
+* same gain as steps of 0.4 ns throughout, in two thirds of the time
+tran 10n 3u 2.98u 10n
 wrdata tone.txt v(out)
 
 * headroom of M1 and M3
-meas tran drain_m1 find v(xlna.xamp.xrf.mid) at=4.99u
-meas tran source_m1 find v(xlna.src) at=4.99u
+meas tran drain_m1 find v(xlna.xamp.xrf.mid) at=2.99u
+meas tran source_m1 find v(xlna.src) at=2.99u
 let vds_m1_v = drain_m1 - source_m1
 print vds_m1_v
-meas tran vds_m3_v find v(xlna.xamp.xrf.load) at=4.99u
+meas tran vds_m3_v find v(xlna.xamp.xrf.load) at=2.99u
 .endc
 .end
