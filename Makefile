@@ -3,7 +3,7 @@ BUILD := build
 COILS := coil_lg coil_ls coil_ld
 CELLS := ensil_iref ensil_bias ensil_core ensil_out
 
-.PHONY: all coils bench-coils netlists layout layout-png test lna signoff crossings twotone compression clean need-kit
+.PHONY: all coils bench-coils netlists layout layout-png schematic-pictures test lna signoff crossings twotone compression clean need-kit
 
 # tools and kit, each named when missing
 need-kit:
@@ -45,6 +45,10 @@ $(BUILD)/spice/ensil_rf.spice: $(BUILD)/xschem/ensil_bias.spice $(BUILD)/xschem/
 layout-png: $(BUILD)/gds/ensil_rf.gds
 	$(PYTHON) tools/render_layout.py $< ensil_rf doc/ensil_rf_layout.png
 
+# leaf schematics as SVG, committed under doc/schematics
+schematic-pictures: | need-kit need-xschem
+	sh tools/schematic_pictures.sh doc/schematics
+
 test: all | need-ngspice
 	$(PYTHON) -m pytest -q -rxX tests
 
@@ -55,8 +59,10 @@ signoff: all | need-signoff need-ngspice
 	signoff run signoff/ensil.toml
 
 # outside CI: every row at the crossings of the specification's ranges
+CROSSINGS_JOBS ?= 3
+
 crossings: all | need-signoff need-ngspice
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # linearity records at the five corners, outside CI
 LINEARITY_JOBS ?= 2
