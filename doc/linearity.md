@@ -6,7 +6,7 @@ The aim for this stage is an input-referred IIP3 of -10 dBm or better at tt and 
 
 ## Results
 
-Every figure below is from the schematic (the four leaf schematics through signoff/ensil.toml and benches/linearity.toml, with the coils' fitted models and no estimated wire loads on ensil_rf), run on 2026-12-25. Gain is the voltage gain from the source's available voltage to OUT across the mixer load, taken at the lowest input level of each bench. IIP3 is the lower of the two third-order products' intercepts (2 f1 - f2 and 2 f2 - f1), and the slopes of both products lay within 0.5 of 3.
+Every figure below is from the schematic (the four leaf schematics through signoff/ensil.toml and benches/linearity.toml, with the coils' fitted models and no estimated wire loads on ensil_rf), run on 2026-12-25. These runs came before the core was retuned for its drawn wiring (CTR 22 um and CEX 14.5 um then, 19.5 and 13.5 um now, doc/notes/core-retune-extracted.md) and have not been repeated on the extracted layout. Gain is the voltage gain from the source's available voltage to OUT across the mixer load, taken at the lowest input level of each bench. IIP3 is the lower of the two third-order products' intercepts (2 f1 - f2 and 2 f2 - f1), and the slopes of both products lay within 0.5 of 3.
 
 | Corner | Gain, two-tone (dB) | IIP3, lower and upper product (dBm) | IIP3 (dBm) | Gain, compression (dB) | Input P1dB (dBm) | OUT at P1dB (mV peak) |
 |---|---|---|---|---|---|---|
