@@ -21,7 +21,7 @@ rload OUT 0 2k
 set wr_singlescale
 set wr_vecnames
 * steps up to 10 ns before the tone, which the error control then shortens; the tone gives the
-* same gain as steps of 0.4 ns throughout, in two thirds of the time
+* same gain as steps of 0.4 ns throughout, in three quarters of the time
 tran 10n 3u 2.98u 10n
 wrdata tone.txt v(out)
 

@@ -1,5 +1,7 @@
 """Core transconductance at a corner or mismatch sample, against a typical run of the same netlist."""
 
+import hashlib
+import json
 import os
 import re
 import subprocess
@@ -26,7 +28,7 @@ print i(vsrc) v(xamp.xrf.mid) v(xamp.xrf.replica)
 ac lin 1 10e6 10e6
 let gm = abs(i(vsrc)) / abs(v(xamp.xrf.vg))
 print gm
-tran 5n 4u
+tran 50n 4u
 meas tran id_tran find i(vsrc) at=3.9u
 .endc
 """
@@ -46,9 +48,27 @@ def typical_header(header, limits=LIMITS):
     text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={typical['vdd']}", text)
     for name, value in typical.get("params", {}).items():
         text = re.sub(rf"(?m)^\.param {name}=.*$", f".param {name}={value}", text)
+    text = re.sub(r"\bseed=\d+\s*", "", text)
     if re.search(r"(?m)^\.lib .*_mismatch\b", text):
         raise MeasureError("the typical header still draws mismatch")
     return text
+
+
+def typical_run(folder, header, netlist, cache=Path("build/gm_typical")):
+    """The typical run, shared by every sample and corner of one netlist, since its deck is the same."""
+    text = typical_header(header)
+    statements = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+    amplifier = Path("benches/ensil_amp_lines.spice").read_text()
+    key = hashlib.sha256((statements + BENCH + amplifier + Path(netlist).read_text()).encode()).hexdigest()[:20]
+    stored = cache / f"{key}.json"
+    if stored.is_file():
+        return json.loads(stored.read_text())
+    found = simulate(folder, "typical", text, netlist)
+    cache.mkdir(parents=True, exist_ok=True)
+    partial = stored.with_suffix(f".{os.getpid()}")
+    partial.write_text(json.dumps(found))
+    partial.replace(stored)
+    return found
 
 
 def simulate(folder, name, header, netlist):
@@ -83,7 +103,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
         corner = simulate(folder, "corner", header, netlist)
-        typical = simulate(folder, "typical", typical_header(header), netlist)
+        typical = typical_run(folder, header, netlist)
         deviation = deviation_pct(corner["gm"], typical["gm"])
     except (MeasureError, StopIteration, KeyError) as error:
         print(f"gm: error: {error}")

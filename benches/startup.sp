@@ -15,8 +15,8 @@ rload OUT 0 2k
 .save i(vprobe) v(IBC) v(VDD)
 
 .control
-tran 2n 4u
-meas tran iref_a avg i(vprobe) from=3.5u to=4u
+tran 10n 3u
+meas tran iref_a avg i(vprobe) from=2.5u to=3u
 let threshold = 0.9 * iref_a
 meas tran t90_s when i(vprobe)=$&threshold rise=last
 let t90_us = t90_s * 1e6
@@ -24,8 +24,8 @@ let iref_ua = iref_a * 1e6
 print t90_us iref_ua
 
 * what is left across the reference's IBC output
-meas tran ibc_v find v(IBC) at=3.9u
-meas tran supply_v find v(VDD) at=3.9u
+meas tran ibc_v find v(IBC) at=2.9u
+meas tran supply_v find v(VDD) at=2.9u
 let ibc_headroom_v = supply_v - ibc_v
 print ibc_headroom_v
 .endc

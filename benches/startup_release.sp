@@ -20,8 +20,8 @@ rload OUT 0 2k
 .save i(vprobe)
 
 .control
-tran 2n 4u uic
-meas tran settled_a avg i(vprobe) from=3.5u to=4u
+tran 10n 3u uic
+meas tran settled_a avg i(vprobe) from=2.5u to=3u
 meas tran early_a find i(vprobe) at=1u
 
 * a loop that stays off leaks well under 100 uA, so the settled value is floored there

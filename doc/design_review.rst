@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by reading the plan against the specification, the fix that the design now carries, and the test or run that shows the fix. Results name the run that produced them. Rows R1 to R11 come from the first review of the plan, rows S1 to S3 from a second one.
+Each row is a failing case found by reading the plan against the specification, the fix that the design now carries, and the test or run that shows the fix. Results name the run that produced them. Rows R1 to R11 come from the first review of the plan, rows S1 to S3 from a second one. Rows T1 to T8 were found by simulating the first whole circuit (five corners, crossings at 1.08 V, two-tone and compression runs, start-up from 10 ns to 1 ms ramps, .noise contributions), and rows F1 to F3 by reading the revised layout plan against the sign-off tool's rules. Severity is given with each case.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ Each row is a failing case found by reading the plan against the specification, 
      - Single-finger unit devices in the reference and replica gave a gm sigma of 8 to 13%.
      - The reference's narrow side and the replica are four unit groups each, and the wide side sixteen, as repeated instances.
      - gm_mismatch, 30 fixed-seed samples, sigma in the README
-     - sigma 4.0% over 30 samples (schematic)
+     - sigma 4.0% over 30 samples on the first circuit (schematic); 1.3% after T5 (extracted, see T5)
    * - R3
      - At L = 0.13 um, a replica whose drain sat 0.4 V above M1's moved gm by 20 to 37% between the cold corners.
      - The replica is a self-biased cascode stack of M1 and M2 groups, so its lower device sees M1's drain voltage.
      - gm_corners at the five corners, with vds_m1_v and vds_replica_v printed
-     - -12.7% (ss_hot) to +11.6% (ff_cold); Vds of M1 and replica within 0.02 to 0.055 V (schematic)
+     - -12.7% (ss_hot) to +11.6% (ff_cold); Vds of M1 and replica within 0.02 to 0.055 V (schematic); -12.5% to +11.6% on the extracted cells (see T5)
    * - R4
      - A 290 K source resistor read as 317 K in ngspice 45, so NF read 0.3 dB low.
      - The source resistor is noiseless and F = 1 + vn^2 / (4 k 290 K 50 ohm).
@@ -69,9 +69,9 @@ Each row is a failing case found by reading the plan against the specification, 
      - best match at 2.46 GHz at tt (schematic)
    * - S1
      - Only the two child cells were to be checked by DRC, LVS and extraction, so a miswired or illegal ensil_amp layout would pass every row.
-     - ensil_amp is to get its own layout key and a configuration of kind analog with DRC, LVS and a gain row on its extracted netlist.
-     - not built yet (layout_configs in signoff/pending)
-     - open
+     - ensil_amp has its own layout and a configuration of kind analog with DRC, LVS and the gain and stability rows on its extracted netlist.
+     - signoff/ensil_amp.toml, and the planted fault tests/faults/ibo_strap_offset.patch
+     - met, see F3
    * - S2
      - Coupling between the coils (k near 0.03 edge to edge) puts about j33 ohm in series with the input through coil_ld's current, enough to push S11 past -8 dB.
      - The coils are placed and wound as coils/placement.toml gives, their mutual inductances come from the same Grover sum, and ensil_lna holds the coupled model (ensil_coils) in every row.
@@ -82,3 +82,58 @@ Each row is a failing case found by reading the plan against the specification, 
      - The cascode gate is biased from the self-biased replica (port VC), so M1 and the replica keep equal drain voltages at every supply (doc/notes/cascode-gate-bias.md).
      - gm_corners at ff_cold and ff_hot, with vds_m1_v and vds_replica_v
      - see R3
+   * - T1
+     - The replica's cascode MR2 left saturation at ff_hot (Vds 0.198 V against a vdss of 0.216 V) and at fast transistors, 1.08 V and 125 C (-13 mV), and the gap between M1's and the replica's drain grew from 32 to 55 mV. Severity: high, M1's current error doubled.
+     - MR1's gate is taken from STACK through RS with MS as its load, which lifts the voltage that the two replica drains share, RC sets the split, and the cascode runs at half of M1's density (doc/notes/replica-saturation.md).
+     - saturation_margin, a row of the project's own at every corner: the smallest Vds less vdss over MR1, MR2, M1, M2, MD, M3, MPC and MPO (benches/margins.sp); the same row at the five crossings (doc/crossings.md)
+     - met: smallest margin 70.6 mV (MR1 at ff_hot), MR2 85 mV at ff_hot (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25); 61.0 mV at the fast, 125 C, 1.08 V, wcs crossing (doc/crossings.md, schematic)
+   * - T2
+     - MPC, which drives IBC, kept 6 mV above its vdss at slow transistors, best-case passives, 1.08 V and 125 C, so IBC fell 3.4% below its mirror copy. Severity: medium.
+     - The cascode at half of M1's density lowers the IBC node by about 70 mV in that case, and the PMOS units of the reference have W/L = 80 (doc/notes/ibc-headroom.md).
+     - saturation_margin (MPC and MPO are in it) at every corner and crossing
+     - met: MPC keeps 123 mV at ss_hot and 171 mV at ss_cold (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25); every crossing met (doc/crossings.md, schematic)
+   * - T3
+     - Input P1dB was -24.3 dBm and IIP3 -12.8 dBm at tt, set by the output stage while the gain stood 16 dB above its limit. Severity: medium, a stretch figure and not a limit.
+     - M3 runs as ten unit groups at 1.2 mA (2.5 times M1's density) into a 134 ohm load, trading gain ahead of and in the output stage for overdrive and a smaller swing.
+     - `make twotone` and `make compression` (outside CI), recorded in doc/linearity.md
+     - met on the schematic before the retune for the drawn wiring: IIP3 -5.8 dBm at tt and -7.7 dBm at ss_hot, input P1dB -17.3 dBm at tt, gain 20.3 dB or more at every corner, at 1.51 mW and 0.28 dB of NF for the output stage (doc/linearity.md); ss_cold compression not run; not repeated on the extracted layout
+   * - T4
+     - The 1 us ramp's capacitive kick started the reference by itself, so a misrouted start-up injector moved no row. Severity: high, a reference that does not start after a slow supply would pass sign-off.
+     - benches/startup_release.sp releases the loop from zero current with the supply already up, where only the start-up path can start it, and the row startup_release asks 90% of the settled current 1 us after release.
+     - startup_release at every corner; the planted fault tests/faults/startup_injector_on_pair_gate.patch must fail it, and tests/faults/startup_pullup_w_l_swapped.patch stays
+     - met: 0.9987 or more at every corner (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25); both planted faults caught by the faults check of the same run (startup_release, power)
+   * - T5
+     - gm sat at -12.7% at ss_hot with a mismatch sigma of 4.0%, so the worst of 30 samples there was near -22%. Severity: high.
+     - The replica and the reference's pair grew fourfold (MR1 16 groups, MNA 16 and MNB 64), and each unit group is its own instance with its own mismatch draw.
+     - gm_mismatch_corners, 30 fixed-seed samples at ss_hot and at ff_cold; gm_mismatch, 30 samples at tt
+     - met: -14.3 to -10.0% at ss_hot and +8.7 to +15.5% at ff_cold over 30 samples each, -2.3 to +3.3% at tt (sigma 1.3%) (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25)
+   * - T6
+     - The leaf schematics were grids of devices joined by labels, and ensil_iref held 352 symbols.
+     - Each leaf is drawn as a circuit with wires, supply on top, vectored unit groups and the reason for each size beside the device; the table-to-schematic generator is gone and the start-up faults patch the .sch.
+     - tests/test_schematics.py (wires in every leaf, ports as the symbol, no multiplier); `make schematic-pictures` writes doc/schematics/
+     - passes; four SVG drawings in doc/schematics/
+   * - T7
+     - Gain from the supply to OUT was +7 to +8 dB from 0.1 to 2.44 GHz, because coil_ld ties DRN to VDD. Severity: low, no limit holds it.
+     - ensil_rf fills its spare area with 3.34 pF of VDD to VSS MIM decoupling (XCD1 to XCD5), and the ac bench prints supply_gain_db at 2.44 GHz as a figure.
+     - ac bench, supply_gain_db
+     - printed, no limit: +6.0 to +7.0 dB at the five corners (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25), with VDD from an ideal source, which the decoupling cannot change
+   * - T8
+     - Without PDK_ROOT, `make lna` ended in xschem errors; the coil tool gave an unknown key, a raw Errno and a bare --help for a placement file, a folder and a missing argument; couple.py and coupling.py had near-identical names.
+     - The Makefile names a missing kit, xschem, ngspice, magic or signoff in one line each; the coil tool refuses each case with a clear error; the modules are spiral/combined.py and spiral/mutuals.py, and the placement file names the coupled subcircuit and its ports.
+     - tests/test_makefile.py, tests/test_spiral_input.py
+     - passes
+   * - F1
+     - Once ensil_rf is extracted and flat, probes below it (xcore.x, xout.d3, xbias.x) would name no node.
+     - Every probed net inside ensil_rf (MID, REPLICA, STACK, VG, VC, LOAD) is labelled at its top level and probed as xrf.NAME.
+     - function, gm, margins and startup benches on the extracted cells
+     - every row runs on the extracted cells and gives a value (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25)
+   * - F2
+     - spice/ensil_amp.spice carried two cparasitic loads, which LVS of ensil_amp would refuse.
+     - spice/ensil_amp.spice holds devices and subcircuits only; the two strap loads live in benches/ensil_amp_lines.spice, which only the benches load.
+     - tests/test_assembly.py; lvs of signoff/ensil_amp.toml
+     - passes; LVS of ensil_amp matches 537 devices and 6 ports (signoff/ensil_amp.toml in .ci/run, 2026-12-25)
+   * - F3
+     - RF routes drawn only in ensil_amp would be simulated by no row of the main configuration.
+     - Every RF route and the coils' landing pads lie inside ensil_rf; ensil_amp adds only the four TopMetal2 straps of VSS, IBC, IBO and VDD.
+     - signoff/ensil_amp.toml: drc, lvs, gain and stability on the extracted ensil_amp with the coils' models, and the planted fault tests/faults/ibo_strap_offset.patch, which LVS must catch
+     - met: gain 19.32 to 21.50 dB and mu 1.064 to 1.074 at the five corners on the extracted ensil_amp; the offset strap fails LVS (signoff/ensil_amp.toml in .ci/run, 2026-12-25)

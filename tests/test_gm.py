@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 import gm
@@ -52,3 +54,29 @@ def test_parse_fails_on_an_ngspice_error():
         gm.parse(RUN + "Error: no such vector\n", 0, "corner")
     with pytest.raises(rfmeas.MeasureError):
         gm.parse(RUN, 1, "corner")
+
+
+def test_typical_header_draws_no_seed():
+    assert "seed=" not in gm.typical_header(HEADER)
+
+
+def test_typical_run_is_shared_by_samples_of_one_netlist(tmp_path, monkeypatch):
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+    runs = []
+
+    def simulate(folder, name, header, netlist):
+        runs.append(Path(netlist).read_text())
+        return {"gm": 0.03 + 0.001 * len(runs)}
+
+    monkeypatch.setattr(gm, "simulate", simulate)
+    first, second, other = tmp_path / "a.spice", tmp_path / "b.spice", tmp_path / "c.spice"
+    first.write_text("* extracted\n")
+    second.write_text("* extracted\n")
+    other.write_text("* another layout\n")
+    cache = tmp_path / "cache"
+    one = gm.typical_run(tmp_path, HEADER, first, cache)
+    two = gm.typical_run(tmp_path, "* ff_cold sample 3\n" + HEADER.replace("seed=7", "seed=8").replace("mos_ss", "mos_ff"), second, cache)
+    three = gm.typical_run(tmp_path, HEADER, other, cache)
+    assert one == two and one["gm"] == pytest.approx(0.031)
+    assert three["gm"] == pytest.approx(0.032)
+    assert len(runs) == 2
