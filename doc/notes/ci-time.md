@@ -17,6 +17,6 @@ The extracted cells hold about 540 PSP transistors, each unit group its own inst
 
 - The gm bench's typical run does not depend on the corner or the sample, so it is made once for each netlist and stored under build/gm_typical, keyed by its deck and netlist. Its cross-check transient takes steps of 50 ns.
 - The start-up bench runs 3 us with steps of up to 10 ns (t90 at tt 0.7028 against 0.7031 us before).
-- The function bench starts its tone at 2.9 us rather than 4.9 us and takes steps of up to 10 ns before it (20.668 against 20.667 dB at tt).
+- The function bench starts its tone at 2.9 us rather than 4.9 us and takes steps of up to 10 ns before it (20.668 dB at tt, against 20.667 dB with steps of 0.4 ns throughout).
 - The start-up release bench runs 3 us with steps of up to 10 ns.
 - .ci/run starts the three cell configurations beside the main one, with two jobs each.
