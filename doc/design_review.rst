@@ -101,7 +101,7 @@ Each row is a failing case found by reading the plan against the specification, 
      - The 1 us ramp's capacitive kick started the reference by itself, so a misrouted start-up injector moved no row. Severity: high, a reference that does not start after a slow supply would pass sign-off.
      - benches/startup_release.sp releases the loop from zero current with the supply already up, where only the start-up path can start it, and the row startup_release asks 90% of the settled current 1 us after release.
      - startup_release at every corner; the planted fault tests/faults/startup_injector_on_pair_gate.patch must fail it, and tests/faults/startup_pullup_w_l_swapped.patch stays
-     - met: 0.9987 or more at every corner (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25); both planted faults caught by the faults check of the same run (startup_release, power)
+     - met: 0.9988 or more at every corner (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25); both planted faults caught by the faults check of the same run (startup_release, power)
    * - T5
      - gm sat at -12.7% at ss_hot with a mismatch sigma of 4.0%, so the worst of 30 samples there was near -22%. Severity: high.
      - The replica and the reference's pair grew fourfold (MR1 16 groups, MNA 16 and MNB 64), and each unit group is its own instance with its own mismatch draw.

@@ -15,7 +15,8 @@ from rfmeas import read_table, s11_from  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
-def main(runs="build/signoff/ensil/spec/ac", output="doc/ac_corners.png"):
+def main(runs="build/signoff/ensil/spec/ac", output="doc/ac_corners.png",
+         title="ENSIL, extracted ensil_iref and ensil_rf, ac bench of the sign-off run"):
     figure, (gain_axis, match_axis) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for corner in CORNERS:
         table = read_table(Path(runs, corner, "ac.txt"), ["v(p1)", "v(rfin)", "v(out)"])
@@ -28,7 +29,7 @@ def main(runs="build/signoff/ensil/spec/ac", output="doc/ac_corners.png"):
         axis.set_ylabel(label)
         axis.grid(True, color="0.8")
     match_axis.legend(fontsize=7)
-    figure.suptitle("ENSIL, schematic, ac bench of the sign-off run", fontsize=9)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 

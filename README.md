@@ -28,9 +28,43 @@ The three spiral coils are not single-frequency pi models. They come from the pr
 
 ## Results
 
-{RESULTS}
+Every figure in the first table comes from `signoff run signoff/ensil.toml` as .ci/run ran it on a clean clone on 2026-12-25 (commit f1a45b0), with ensil_iref and ensil_rf as their extracted layouts (Magic, capacitance only), the two bias straps of ensil_amp as estimated 15 fF loads, and the coils as their fitted models. Every row is met at every corner except model_gain, whose Verilog-A model is not built yet. The run ended SIGNOFF OPEN, open only on that row. Rows with samples give the lowest and highest of their 30 fixed-seed samples. .ci/run took 21 min 55 s on 8 cores, from an empty build folder.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| function_tt (dB) | at least 10 | 20.67 |  |  |  |  |
+| function (dB) | at least 10 | 20.67 | 18.67 | 18.06 | 21.36 | 20.75 |
+| noise_figure (dB) | at most 5 | 2.2 | 1.988 | 3.265 | 1.641 | 2.63 |
+| noise_figure_stretch (dB), stretch | at most 3.5 | 2.2 |  |  |  |  |
+| gain (dB) | at least 10 | 21.24 | 20.55 | 19.32 | 21.5 | 20.88 |
+| input_match (dB) | at most -8 | -17.35 | -16.39 | -18.49 | -15.98 | -15.38 |
+| stability | at least 1 | 1.069 | 1.074 | 1.074 | 1.064 | 1.064 |
+| gm_corners (%) | -20 to 20 | 0 | -11.16 | -12.51 | 11.55 | 8.565 |
+| gm_mismatch (%) | -20 to 20 | -2.34 to 3.28 (30 samples, sigma 1.3) |  |  |  |  |
+| startup (us) | at most 2 | 0.7028 | 0.8525 | 0.8103 | 0.6147 | 0.6078 |
+| power (mW) | at most 10 | 6.311 |  |  |  |  |
+| model_gain (dB) | at most 0.5 | not built (pending) |  |  |  |  |
+| model_iip3_stretch (dBm), stretch | at least -12 | not built |  |  |  |  |
+| gm_mismatch_corners (%) | -20 to 20 |  |  | -14.3 to -10 (30 samples, sigma 0.97) | 8.73 to 15.5 (30 samples, sigma 1.5) |  |
+| startup_release | at least 0.9 | 0.9997 | 0.9988 | 0.9994 | 0.9998 | 0.9999 |
+| startup_mismatch (us) | at most 2 |  | 0.847 to 0.857 (30 samples, sigma 0.0023) |  |  |  |
+| saturation_margin (mV) | at least 50 | 77.2 | 74.41 | 78.32 | 74.94 | 70.6 |
+
+Operating points and printed figures of the same run (extracted):
+
+| Quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| M1 drain current at the operating point (mA, ac bench) | 2.558 | 1.878 | 2.482 | 2.737 | 3.490 |
+| Vds of M1 and of the replica (V, gm bench) | 0.276, 0.247 | 0.228, 0.213 | 0.294, 0.267 | 0.265, 0.234 | 0.328, 0.280 |
+| Gain from VDD to OUT at 2.44 GHz (dB, ac bench, ideal supply) | 6.95 | 6.98 | 6.02 | 6.65 | 6.19 |
+
+The whole amplifier on its own extracted layout (`signoff run signoff/ensil_amp.toml`, same CI run) gives the same figures: gain 21.24, 20.55, 19.32, 21.50 and 20.88 dB and smallest mu 1.069, 1.074, 1.074, 1.064 and 1.064 at tt, ss_cold, ss_hot, ff_cold and ff_hot. DRC finds no violation in ensil_iref, ensil_rf or ensil_amp, and LVS matches all three (253, 284 and 537 devices).
+
+Linearity, from the schematic before the retune for the drawn wiring (doc/linearity.md): IIP3 -5.8 dBm at tt and -7.7 dBm at ss_hot, input P1dB -17.3 dBm at tt. At the crossings of the specification's ranges every row is met (doc/crossings.md, schematic).
 
 ![Gain and S11 at the five corners](doc/ac_corners.png)
+
+The curves are the ac bench of the same run at the five corners (extracted), drawn by tools/plot_ac.py. The smallest mu lies at 0.1 GHz at every corner.
 
 ## Layout
 
@@ -92,4 +126,4 @@ The leaf cells are sized as follows. ensil_iref is a constant-gm beta multiplier
 
 ## Open items
 
-{PENDING}
+signoff/pending lists what is not met or not built, and CI prints it. The Verilog-A model of ensil_rf, its row model_gain (and the stretch row model_iip3_stretch, which gates nothing) and the planted circuit fault that must move one of the model's figures are not built yet. The rows lu_b and wide_space of the three cell configurations stand open as a tool item: signoff runs the rules bench at every corner and takes no figure from a command that reads the GDS rather than the extracted netlist, so tests/test_layout_drawn.py holds each drawn GDS to LU.b (at most 7.0 um against 20 um) and to no wide-line space error. Outside CI, the compression run at ss_cold has not been made, and the linearity runs have not been repeated since the core was retuned for its drawn wiring (doc/linearity.md).

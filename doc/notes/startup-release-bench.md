@@ -8,4 +8,4 @@ The bench found the operating point with the three loop nodes held by .ic at the
 
 ## Fix
 
-The transient starts with uic: the three loop nodes start where an off loop sits and every other node at 0 V, with the supply already at its value. Without a supply edge only the start-up path (or leakage when hot) can start the loop, as before. The faulted copy now gives 0.0003 to 0.001 of the settled current at 1 us and fails the row, while the design gives 0.9987 or more at every corner. The run was also shortened to 3 us with steps of up to 10 ns, and its settled current is averaged from 2.5 to 3 us.
+The transient starts with uic: the three loop nodes start where an off loop sits and every other node at 0 V, with the supply already at its value. Without a supply edge only the start-up path (or leakage when hot) can start the loop, as before. The faulted copy now gives 0.0003 to 0.001 of the settled current at 1 us and fails the row, while the design gives 0.9988 or more at every corner. The run was also shortened to 3 us with steps of up to 10 ns, and its settled current is averaged from 2.5 to 3 us.
