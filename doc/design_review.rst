@@ -86,12 +86,12 @@ Each row is a failing case found by reading the plan against the specification, 
      - The replica's cascode MR2 left saturation at ff_hot (Vds 0.198 V against a vdss of 0.216 V) and at fast transistors, 1.08 V and 125 C (-13 mV), and the gap between M1's and the replica's drain grew from 32 to 55 mV. Severity: high, M1's current error doubled.
      - MR1's gate is taken from STACK through RS with MS as its load, which lifts the voltage that the two replica drains share, RC sets the split, and the cascode runs at half of M1's density (doc/notes/replica-saturation.md).
      - saturation_margin, a row of the project's own at every corner: the smallest Vds less vdss over MR1, MR2, M1, M2, MD, M3, MPC and MPO (benches/margins.sp); the same row at the five crossings (doc/crossings.md)
-     - met: smallest margin 70.6 mV (MR1 at ff_hot), MR2 85 mV at ff_hot (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25); 61.0 mV at the fast, 125 C, 1.08 V, wcs crossing (doc/crossings.md, schematic)
+     - met: smallest margin 70.6 mV (MR1 at ff_hot), MR2 85 mV at ff_hot (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25); 61.0 mV at the fast, 125 C, 1.08 V, wcs crossing (doc/crossings.md, extracted)
    * - T2
      - MPC, which drives IBC, kept 6 mV above its vdss at slow transistors, best-case passives, 1.08 V and 125 C, so IBC fell 3.4% below its mirror copy. Severity: medium.
      - The cascode at half of M1's density lowers the IBC node by about 70 mV in that case, and the PMOS units of the reference have W/L = 80 (doc/notes/ibc-headroom.md).
      - saturation_margin (MPC and MPO are in it) at every corner and crossing
-     - met: MPC keeps 123 mV at ss_hot and 171 mV at ss_cold (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25); every crossing met (doc/crossings.md, schematic)
+     - met: MPC keeps 123 mV at ss_hot and 171 mV at ss_cold (signoff/ensil.toml in .ci/run, extracted ensil_iref and ensil_rf, 2026-12-25); every crossing met (doc/crossings.md, extracted)
    * - T3
      - Input P1dB was -24.3 dBm and IIP3 -12.8 dBm at tt, set by the output stage while the gain stood 16 dB above its limit. Severity: medium, a stretch figure and not a limit.
      - M3 runs as ten unit groups at 1.2 mA (2.5 times M1's density) into a 134 ohm load, trading gain ahead of and in the output stage for overdrive and a smaller swing.

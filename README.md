@@ -60,7 +60,7 @@ Operating points and printed figures of the same run (extracted):
 
 The whole amplifier on its own extracted layout (`signoff run signoff/ensil_amp.toml`, same CI run) gives the same figures: gain 21.24, 20.55, 19.32, 21.50 and 20.88 dB and smallest mu 1.069, 1.074, 1.074, 1.064 and 1.064 at tt, ss_cold, ss_hot, ff_cold and ff_hot. DRC finds no violation in ensil_iref, ensil_rf or ensil_amp, and LVS matches all three (253, 284 and 537 devices).
 
-Linearity, from the schematic before the retune for the drawn wiring (doc/linearity.md): IIP3 -5.8 dBm at tt and -7.7 dBm at ss_hot, input P1dB -17.3 dBm at tt. At the crossings of the specification's ranges every row is met (doc/crossings.md, schematic).
+Linearity, from the schematic before the retune for the drawn wiring (doc/linearity.md): IIP3 -5.8 dBm at tt and -7.7 dBm at ss_hot, input P1dB -17.3 dBm at tt. At the crossings of the specification's ranges every row is met (doc/crossings.md, extracted).
 
 ![Gain and S11 at the five corners](doc/ac_corners.png)
 
