@@ -37,7 +37,7 @@ DRAWN := ensil_rf ensil_iref ensil_amp
 
 layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.tcl layout/magic.sh tools/extblock.py | need-kit need-magic
+$(BUILD)/gds/%.gds: layout/%.tcl layout/rows.tcl layout/magic.sh tools/extblock.py | need-kit need-magic
 	sh layout/magic.sh $* $(BUILD)/gds
 
 # ensil_amp reads the GDS of the two cells it places

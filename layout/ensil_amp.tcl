@@ -1,5 +1,4 @@
 drc off
-random seed 1
 
 # both cells as built, kept as their GDS; a device cell that both files hold has the same name
 # and the same shapes in each, and Magic warns that it already exists and keeps the first
@@ -10,11 +9,7 @@ gds read ensil_iref.gds
 
 load ensil_amp -silent
 snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [info script]] rows.tcl]
 
 proc place {cell x y} {
     box ${x}um ${y}um ${x}um ${y}um
