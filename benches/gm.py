@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 from rfmeas import MeasureError, deviation_pct  # noqa: E402
 
 LIMITS = Path("signoff/ensil.limits.toml")
+AMPLIFIER = Path("benches/ensil_amp_lines.spice")
 
 BENCH = """
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -58,8 +59,7 @@ def typical_run(folder, header, netlist, cache=Path("build/gm_typical")):
     """The typical run, shared by every sample and corner of one netlist, since its deck is the same."""
     text = typical_header(header)
     statements = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
-    amplifier = Path("benches/ensil_amp_lines.spice").read_text()
-    key = hashlib.sha256((statements + BENCH + amplifier + Path(netlist).read_text()).encode()).hexdigest()[:20]
+    key = hashlib.sha256((statements + BENCH + AMPLIFIER.read_text() + Path(netlist).read_text()).encode()).hexdigest()[:20]
     stored = cache / f"{key}.json"
     if stored.is_file():
         return json.loads(stored.read_text())
@@ -73,8 +73,7 @@ def typical_run(folder, header, netlist, cache=Path("build/gm_typical")):
 
 def simulate(folder, name, header, netlist):
     deck = folder / f"{name}.sp"
-    amplifier = Path.cwd() / "benches/ensil_amp_lines.spice"
-    deck.write_text(f"* gm {name}\n{header}\n.include {netlist}\n.include {amplifier}\n{BENCH}\n.end\n")
+    deck.write_text(f"* gm {name}\n{header}\n.include {netlist}\n.include {AMPLIFIER.resolve()}\n{BENCH}\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     return parse(done.stdout, done.returncode, name)
