@@ -1,4 +1,5 @@
 ENSIL gain and input match, 1 to 5 GHz
+.include ensil_amp_lines.spice
 .include lna_fixture.spice
 
 * 50 ohm source, 1 V available

@@ -1,5 +1,5 @@
-* ENSIL with its coils, the pad's ESD pair and the mixer load, with a probe in M1's source
-.include ensil_amp_lines.spice
+* the surroundings of ensil_amp in the LNA: its coils, the pad's ESD pair and the mixer load, with a probe
+* in M1's source. A deck includes the ensil_amp it needs ahead of this file.
 
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 xamp VDD 0 GIN SRC DRN OUT ensil_amp

@@ -1,4 +1,5 @@
 ENSIL noise figure at 2.44 GHz
+.include ensil_amp_lines.spice
 .include lna_fixture.spice
 
 * the source resistor is noiseless, so the input noise excludes it

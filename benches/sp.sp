@@ -1,4 +1,5 @@
 ENSIL stability factor, 0.1 to 20 GHz
+.include ensil_amp_lines.spice
 .include lna_fixture.spice
 
 * 50 ohm ports at RFIN and OUT

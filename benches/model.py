@@ -1,0 +1,278 @@
+"""Verilog-A model of ensil_rf, fitted at this corner to port runs of the listed cells, and held
+against the transistors in the LNA fixture."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).parent))
+import modelfit  # noqa: E402
+from linearity import twotone_figures  # noqa: E402
+from rfmeas import MeasureError, ac_figures, read_table  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "ensil_rf.va"
+FIXTURE = ROOT / "benches" / "lna_fixture.spice"
+AMPLIFIER = ROOT / "benches" / "ensil_amp_lines.spice"
+MODEL_AMPLIFIER = ROOT / "benches" / "ensil_amp_model.spice"
+TONE = 2.44e9
+PERIODS = 7
+STEPS_PER_PERIOD = 64
+GIN_DRIVES = (0.015, 0.03, 0.06)
+DRN_DRIVES = (0.03, 0.06, 0.12)
+TWOTONE_LEVELS = (-40, -36, -32)
+PORT_CURRENTS = "i(vgin) i(vsrc) i(vdrn) i(vout)"
+
+CHARACTERISE = """
+* ensil_rf through its ports, fed by ensil_iref, each supply and bias line probed
+vdd VDD 0 dc {vdd}
+vsupi VDD VDDI 0
+vsupr VDD VDDR 0
+xiref VDDI 0 IBC IBO ensil_iref
+vibc IBC IBCR 0
+vibo IBO IBOR 0
+xwibc IBC 0 cparasitic c=15f
+xwibo IBO 0 cparasitic c=15f
+xrf VDDR 0 IBCR IBOR GIN SRC DRN OUT ensil_rf
+
+* every port held at its level in the LNA
+vgin GIN 0 dc 0 ac 0 sin(0 0 {tone})
+vsrc SRC 0 dc 0 ac 0
+vdrn DRN 0 dc {vdd} ac 0 sin({vdd} 0 {tone})
+vout OUT 0 dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print i(vsrc) i(vsupr) i(vibc) i(vibo) v(ibc) v(ibo)
+
+* Y-parameters, one port driven at a time
+{ac}
+
+* large-signal drive at RF, first on GIN and then on DRN
+{tran}
+
+* the bias the runs above took, against a settled transient
+alter @vgin[sin] = [ 0 0 {tone} ]
+alter @vdrn[sin] = [ {vdd} 0 {tone} ]
+tran 50n 4u
+meas tran id_tran find i(vsrc) at=3.9u
+.endc
+"""
+
+AC_DRIVE = """alter @{port}[acmag] = 1
+ac dec 20 1e6 1e10
+wrdata y_{name}.txt {currents}
+alter @{port}[acmag] = 0"""
+
+TRAN_DRIVE = """alter @{port}[sin] = [ {offset} {amplitude} {tone} ]
+tran {step} {stop} 0 {step}
+wrdata {name}.txt v(gin) v(drn) {currents}
+destroy"""
+
+FIXTURE_AC = """
+vin P1 0 dc 0 ac 2
+rsource P1 RFIN 50 noisy=0
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print i(vm1)
+ac lin 9 2.40e9 2.48e9
+wrdata {name}.txt v(p1) v(rfin) v(out)
+.endc
+"""
+
+FIXTURE_TWOTONE = """
+vlow P1 P2 dc 0 sin(0 0 2.44e9)
+vhigh P2 0 dc 0 sin(0 0 2.45e9)
+rsource P1 RFIN 50
+.control
+set wr_singlescale
+set wr_vecnames
+{levels}
+.endc
+"""
+
+# Each level restarts from the operating point with a flat supply, because a second transient
+# in the same run starts from a wrong operating point unless the circuit is reset.
+TWOTONE_LEVEL = """reset
+alter @vdd[pwl] = [ 0 {vdd} 1 {vdd} ]
+let emf = sqrt(8 * 50 * 1e-3 * 10^({level} / 10))
+alter @vlow[sin] = [ 0 $&emf 2.44e9 ]
+alter @vhigh[sin] = [ 0 $&emf 2.45e9 ]
+tran 5p 300n 99n
+wrdata twotone{level}.txt v(p1) v(out)
+destroy"""
+
+NUMBER = r"([-+]?\d+\.?\d*(?:e[-+]?\d+)?)"
+
+
+def characterise_deck(header, netlist, vdd):
+    ac = "\n".join(AC_DRIVE.format(port=f"v{name}", name=name, currents=PORT_CURRENTS)
+                   for name in ("gin", "src", "drn", "out"))
+    period = 1 / TONE
+    step = f"{period / STEPS_PER_PERIOD:.6g}"
+    stop = f"{PERIODS * period:.6g}"
+    runs = []
+    for port, offset, drives in (("vgin", 0, GIN_DRIVES), ("vdrn", vdd, DRN_DRIVES)):
+        for amplitude in drives:
+            runs.append(TRAN_DRIVE.format(port=port, offset=offset, amplitude=amplitude, tone=TONE, step=step,
+                                          stop=stop, name=f"{port[1:]}{amplitude:g}", currents=PORT_CURRENTS))
+        runs.append(f"alter @{port}[sin] = [ {offset} 0 {TONE} ]")
+    body = CHARACTERISE.format(vdd=vdd, tone=TONE, ac="\n".join(ac.splitlines()), tran="\n".join(runs))
+    return f"* ensil_rf characterised through its ports\n{header}\n.include {netlist}\n{body}\n.end\n"
+
+
+def run(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small", done.stdout + done.stderr):
+        raise MeasureError(f"the {name} run failed (see {name}.log)")
+    return done.stdout
+
+
+def printed(text, pattern, what):
+    match = re.search(pattern, text, re.M)
+    if not match:
+        raise MeasureError(f"the run printed no {what}")
+    return float(match[1])
+
+
+def operating_point(text):
+    found = {}
+    for key, name in (("id1", "i(vsrc)"), ("id3", "i(vsupr)"), ("ibc", "i(vibc)"), ("ibo", "i(vibo)"),
+                      ("vibc", "v(ibc)"), ("vibo", "v(ibo)")):
+        found[key] = printed(text, rf"^{re.escape(name)} = {NUMBER}", name)
+    settled = printed(text, rf"^id_tran\s+=\s+{NUMBER}", "settled drain current")
+    if abs(found["id1"] - settled) > 0.05 * abs(settled):
+        raise MeasureError(f"M1 draws {found['id1']:.4g} A at the operating point and {settled:.4g} A once settled")
+    if min(found["ibc"], found["ibo"], found["vibc"], found["vibo"]) <= 0:
+        raise MeasureError("a bias line carries no current at the operating point")
+    return {"id1": found["id1"], "id3": found["id3"], "r_ibc": found["vibc"] / found["ibc"],
+            "r_ibo": found["vibo"] / found["ibo"]}
+
+
+def port_admittances(folder):
+    """Y-parameters from the four ac runs; the current into a port is minus the current of its source."""
+    names = PORT_CURRENTS.split()
+    frequencies, measured = None, None
+    for column, port in enumerate(("gin", "src", "drn", "out")):
+        table = read_table(folder / f"y_{port}.txt", names)
+        if frequencies is None:
+            frequencies = table["scale"]
+            measured = np.zeros((len(frequencies), 4, 4), dtype=complex)
+        elif len(table["scale"]) != len(frequencies) or np.any(table["scale"] != frequencies):
+            raise MeasureError(f"y_{port}.txt has other frequencies than y_gin.txt")
+        for row, name in enumerate(names):
+            measured[:, row, column] = -table[name]
+    return frequencies, measured
+
+
+def harmonics(path, drive, port):
+    """Phasors of the drive voltage and of the current into one port at the tone and its second
+    and third harmonic, over the whole periods that end the run."""
+    table = read_table(path, ["v(gin)", "v(drn)"] + PORT_CURRENTS.split())
+    time = table["scale"]
+    voltage = modelfit.tone_phasors(time, table[f"v({drive})"].real, TONE, PERIODS - 2)
+    current = modelfit.tone_phasors(time, -table[f"i(v{port})"].real, TONE, PERIODS - 2)
+    return voltage[0], current
+
+
+def fixture_deck(header, includes, name, body, osdi=None):
+    lines = [f"* ENSIL in the LNA fixture, {name}", header]
+    if osdi:
+        lines += [".control", f"pre_osdi {osdi}", ".endc"]
+    lines += [f".include {path}" for path in [*includes, FIXTURE]]
+    return "\n".join(lines) + "\n" + body + "\n.end\n"
+
+
+def model_card(parameters, target):
+    lines = [".model ensil_rf_fit ensil_rf_va"]
+    lines += [f"+ {name}={value:.8g}" for name, value in parameters.items()]
+    lines += [".subckt ensil_rf VDD VSS IBC IBO GIN SRC DRN OUT",
+              "nmodel VDD VSS IBC IBO GIN SRC DRN OUT ensil_rf_fit", ".ends ensil_rf"]
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def compile_model(folder):
+    target = folder / "ensil_rf.osdi"
+    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.is_file():
+        raise MeasureError("openvaf did not compile the model (see openvaf.log)")
+    return target
+
+
+def gain_error_db(model, transistors):
+    return abs(model - transistors)
+
+
+def characterise(folder, header, netlist, vdd):
+    text = run(folder, "characterise", characterise_deck(header, netlist, vdd))
+    parameters = operating_point(text)
+    frequencies, measured = port_admittances(folder)
+    linear, error = modelfit.fit_linear(frequencies, measured)
+    parameters.update(linear)
+
+    drives = {"gin": [], "drn": []}
+    for amplitude in GIN_DRIVES:
+        drives["gin"].append(harmonics(folder / f"gin{amplitude:g}.txt", "gin", "drn"))
+    for amplitude in DRN_DRIVES:
+        drives["drn"].append(harmonics(folder / f"drn{amplitude:g}.txt", "drn", "out"))
+    first = modelfit.stage_terms(parameters, "m1", drives["gin"], TONE)
+    second = modelfit.stage_terms(parameters, "m3", drives["drn"], TONE)
+    parameters.update(gm1_2=first["a2"], gm1_3=first["a3"], gm3_2=second["a2"], gm3_3=second["a3"])
+    return parameters, error, first, second
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        parameters, error, first, second = characterise(folder, header, netlist, vdd)
+        osdi = compile_model(folder)
+        card = model_card(parameters, folder / "ensil_rf_model.spice")
+        model_includes = [card, MODEL_AMPLIFIER]
+
+        run(folder, "transistors_ac", fixture_deck(header, [netlist, AMPLIFIER], "transistors",
+                                                   FIXTURE_AC.format(name="transistors_ac")))
+        run(folder, "model_ac", fixture_deck(header, model_includes, "model", FIXTURE_AC.format(name="model_ac"), osdi))
+        transistors = ac_figures(folder / "transistors_ac.txt")
+        model = ac_figures(folder / "model_ac.txt")
+
+        levels = "\n".join(TWOTONE_LEVEL.format(level=level, vdd=vdd) for level in TWOTONE_LEVELS)
+        run(folder, "model_twotone", fixture_deck(header, model_includes, "model two-tone",
+                                                  FIXTURE_TWOTONE.format(levels=levels), osdi))
+        twotone = twotone_figures([folder / f"twotone{level}.txt" for level in TWOTONE_LEVELS])
+    except (MeasureError, modelfit.FitError, KeyError, ValueError) as error:
+        print(f"model: error: {error}")
+        return 1
+
+    print(f"fit_error_pct = {100 * error:.4g}")
+    for name in ("gm1", "gm3", "gm1_2", "gm1_3", "gm3_2", "gm3_3", "c_in", "c_gs", "c_tank", "g_tank", "c_c", "c_o"):
+        print(f"{name} = {parameters[name]:.5g}")
+    print(f"m1_fifth_share_pct = {first['fifth_share_pct']:.4g}")
+    print(f"m3_fifth_share_pct = {second['fifth_share_pct']:.4g}")
+    print(f"transistor_gain_db = {transistors['gain_db']:.5g}")
+    print(f"gain_db = {model['gain_db']:.5g}")
+    print(f"gain_error_db = {gain_error_db(model['gain_db'], transistors['gain_db']):.4g}")
+    print(f"s11_db = {model['s11_db']:.4g}")
+    print(f"iip3_dbm = {twotone['iip3_dbm']:.4g}")
+    print(f"twotone_gain_db = {twotone['gain_db']:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
