@@ -3,7 +3,7 @@ BUILD := build
 COILS := coil_lg coil_ls coil_ld
 CELLS := ensil_iref ensil_bias ensil_core ensil_out
 
-.PHONY: all coils bench-coils netlists layout layout-png schematic-pictures test lna signoff crossings twotone compression clean need-kit
+.PHONY: all coils bench-coils netlists layout model layout-png schematic-pictures test lna signoff crossings twotone compression model-sweeps model-check clean need-kit
 
 # tools and kit, each named when missing
 need-kit:
@@ -12,7 +12,7 @@ need-kit:
 need-%:
 	@command -v $* >/dev/null 2>&1 || { echo "make: $* is not on PATH, and this target needs it" >&2; exit 1; }
 
-all: coils netlists layout $(BUILD)/spice/ensil_iref.spice $(BUILD)/spice/ensil_rf.spice $(BUILD)/spice/ensil_amp.spice
+all: coils netlists layout model $(BUILD)/spice/ensil_iref.spice $(BUILD)/spice/ensil_rf.spice $(BUILD)/spice/ensil_amp.spice
 
 # coil subcircuits
 coils: $(COILS:%=$(BUILD)/coils/%.spice) $(BUILD)/coils/ensil_coils.spice
@@ -55,6 +55,13 @@ $(BUILD)/spice/ensil_amp.spice: $(BUILD)/xschem/ensil_iref.spice $(BUILD)/spice/
 	@mkdir -p $(@D)
 	cat $^ > $@
 
+# the Verilog-A model, compiled once here; the model bench compiles its own copy at each corner
+model: $(BUILD)/model/ensil_rf.osdi
+
+$(BUILD)/model/ensil_rf.osdi: model/ensil_rf.va | need-openvaf
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 layout-png: $(DRAWN:%=$(BUILD)/gds/%.gds)
 	$(PYTHON) tools/render_layout.py $(BUILD)/gds/ensil_rf.gds ensil_rf doc/ensil_rf_layout.png
 	$(PYTHON) tools/render_layout.py $(BUILD)/gds/ensil_iref.gds ensil_iref doc/ensil_iref_layout.png
@@ -86,6 +93,21 @@ twotone compression: all | need-signoff need-ngspice
 	mkdir -p $(BUILD)/linearity
 	signoff sim benches/linearity.toml $@ -j $(LINEARITY_JOBS) --out $(BUILD)/linearity/$@ >$(BUILD)/linearity/$@.txt 2>&1; \
 	status=$$?; cat $(BUILD)/linearity/$@.txt; exit $$status
+
+# outside CI: compression and two-tone sweeps on the model at the five corners, and the model's
+# two-tone intercept against the transistors' at tt
+MODEL_JOBS ?= 3
+
+model-sweeps: all | need-signoff need-ngspice
+	mkdir -p $(BUILD)/model_sweeps
+	signoff sim benches/model_sweeps.toml model_sweeps -j $(MODEL_JOBS) --out $(BUILD)/model_sweeps/run >$(BUILD)/model_sweeps/run.txt 2>&1; \
+	status=$$?; cat $(BUILD)/model_sweeps/run.txt; exit $$status
+
+model-check: all | need-signoff need-ngspice
+	mkdir -p $(BUILD)/linearity $(BUILD)/model_check
+	signoff sim benches/linearity.toml twotone --corner tt -j 1 --out $(BUILD)/linearity/twotone-tt >$(BUILD)/linearity/twotone-tt.txt 2>&1
+	signoff sim signoff/ensil.toml model --corner tt --out $(BUILD)/model_check/run >$(BUILD)/model_check/run.txt 2>&1
+	$(PYTHON) tools/model_check.py $(BUILD)/linearity/twotone-tt $(BUILD)/model_check/run
 
 clean:
 	rm -rf $(BUILD)

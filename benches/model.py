@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 import modelfit  # noqa: E402
-from linearity import twotone_figures  # noqa: E402
+from linearity import compression_figures, twotone_figures, twotone_levels  # noqa: E402
 from rfmeas import MeasureError, ac_figures, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,6 +109,19 @@ alter @vlow[sin] = [ 0 $&emf 2.44e9 ]
 alter @vhigh[sin] = [ 0 $&emf 2.45e9 ]
 tran 5p 300n 99n
 wrdata twotone{level}.txt v(p1) v(out)
+destroy"""
+
+# records too long for sign-off, on the model alone
+SWEEP_TWOTONE = tuple(range(-40, -10, 2))
+SWEEP_COMPRESSION = tuple(range(-36, -2, 2))
+
+COMPRESSION_LEVEL = """reset
+alter @vdd[pwl] = [ 0 {vdd} 1 {vdd} ]
+let emf = sqrt(8 * 50 * 1e-3 * 10^({level} / 10))
+alter @vlow[sin] = [ 0 $&emf 2.44e9 ]
+alter @vhigh[sin] = [ 0 0 2.45e9 ]
+tran 5p 100n 74n
+wrdata compression{level}.txt v(p1) v(out)
 destroy"""
 
 NUMBER = r"([-+]?\d+\.?\d*(?:e[-+]?\d+)?)"
@@ -217,6 +230,34 @@ def gain_error_db(model, transistors):
     return abs(model - transistors)
 
 
+def level_intercepts(levels):
+    """Input intercept at each level from its own fundamental and third-order products, the lower
+    of the two sides."""
+    found = []
+    for level in levels:
+        lower = level["pin_dbm"] + (level["low"] - level["lower_third"]) / 2
+        upper = level["pin_dbm"] + (level["high"] - level["upper_third"]) / 2
+        found.append((level["pin_dbm"], min(lower, upper), lower, upper))
+    return found
+
+
+def sweeps(folder, header, includes, osdi, vdd):
+    """Two-tone and compression sweeps over input level on the model, written to sweeps.txt."""
+    body = "\n".join(TWOTONE_LEVEL.format(level=level, vdd=vdd) for level in SWEEP_TWOTONE)
+    run(folder, "sweep_twotone", fixture_deck(header, includes, "two-tone sweep", FIXTURE_TWOTONE.format(levels=body), osdi))
+    body = "\n".join(COMPRESSION_LEVEL.format(level=level, vdd=vdd) for level in SWEEP_COMPRESSION)
+    run(folder, "sweep_compression", fixture_deck(header, includes, "compression sweep",
+                                                  FIXTURE_TWOTONE.format(levels=body), osdi))
+    levels = twotone_levels([folder / f"twotone{level}.txt" for level in SWEEP_TWOTONE])
+    compression = compression_figures([folder / f"compression{level}.txt" for level in SWEEP_COMPRESSION])
+    lines = ["pin_dbm iip3_dbm iip3_lower_dbm iip3_upper_dbm fundamental_dbv lower_third_dbv upper_third_dbv"]
+    for level, (pin, worst, lower, upper) in zip(levels, level_intercepts(levels)):
+        lines.append(f"{pin:.2f} {worst:.3f} {lower:.3f} {upper:.3f} {level['low']:.3f} {level['lower_third']:.3f} "
+                     f"{level['upper_third']:.3f}")
+    (folder / "sweeps.txt").write_text("\n".join(lines) + "\n")
+    return compression, level_intercepts(levels)
+
+
 def characterise(folder, header, netlist, vdd):
     text = run(folder, "characterise", characterise_deck(header, netlist, vdd))
     parameters = operating_point(text)
@@ -235,7 +276,8 @@ def characterise(folder, header, netlist, vdd):
     return parameters, error, first, second
 
 
-def main():
+def main(argv=None):
+    long_records = "--sweeps" in (sys.argv[1:] if argv is None else argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -256,6 +298,8 @@ def main():
         run(folder, "model_twotone", fixture_deck(header, model_includes, "model two-tone",
                                                   FIXTURE_TWOTONE.format(levels=levels), osdi))
         twotone = twotone_figures([folder / f"twotone{level}.txt" for level in TWOTONE_LEVELS])
+        if long_records:
+            compression, intercepts = sweeps(folder, header, model_includes, osdi, vdd)
     except (MeasureError, modelfit.FitError, KeyError, ValueError) as error:
         print(f"model: error: {error}")
         return 1
@@ -271,6 +315,12 @@ def main():
     print(f"s11_db = {model['s11_db']:.4g}")
     print(f"iip3_dbm = {twotone['iip3_dbm']:.4g}")
     print(f"twotone_gain_db = {twotone['gain_db']:.5g}")
+    if long_records:
+        print(f"p1db_dbm = {compression['p1db_dbm']:.4g}")
+        print(f"out_p1db_mv = {compression['out_p1db_mv']:.4g}")
+        print(f"compression_gain_db = {compression['gain_db']:.5g}")
+        print(f"iip3_sweep_min_dbm = {min(worst for _, worst, _, _ in intercepts):.4g}")
+        print(f"iip3_sweep_max_dbm = {max(worst for _, worst, _, _ in intercepts):.4g}")
     return 0
 
 

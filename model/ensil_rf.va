@@ -52,6 +52,22 @@ module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
 
     real v1, v3, i1, i3;
 
+    // A stage's gate swing v is limited to the overdrive that a square-law device has at its
+    // bias, 2 id / gm, where such a device cuts off. The limit is flat to the 13th order, so that it
+    // leaves the fitted second- and third-order terms as they are. The drain current is then held
+    // at or above zero by a smooth ramp whose corner is a fiftieth of the bias.
+    analog function real stage;
+        input v, id, gm, a2, a3;
+        real v, id, gm, a2, a3;
+        real limit, swing, current;
+        begin
+            limit = 2 * id / gm;
+            swing = v / pow(1 + pow(v / limit, 12), 1.0 / 12);
+            current = id + gm * swing + a2 * swing * swing + a3 * swing * swing * swing;
+            stage = 0.5 * (current + sqrt(current * current + id * id / 2500));
+        end
+    endfunction
+
     analog begin
         // mirror inputs, each at its operating-point resistance
         I(IBC, VSS) <+ V(IBC, VSS) / r_ibc;
@@ -69,12 +85,12 @@ module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
 
         // M1, about its operating point
         v1 = V(vg, SRC);
-        i1 = gm1 * v1 + gm1_2 * v1 * v1 + gm1_3 * v1 * v1 * v1;
+        i1 = stage(v1, id1, gm1, gm1_2, gm1_3);
         I(vg, SRC) <+ c_gs * ddt(v1);
         I(vg, VSS) <+ c_gv * ddt(V(vg, VSS));
         I(vg, mid) <+ c_gm * ddt(V(vg, mid));
         I(vg, DRN) <+ c_gd * ddt(V(vg, DRN));
-        I(mid, SRC) <+ id1 + i1 + gmb1 * V(VSS, SRC) + gds1 * V(mid, SRC);
+        I(mid, SRC) <+ i1 + gmb1 * V(VSS, SRC) + gds1 * V(mid, SRC);
 
         // M2 hands M1's current to DRN through the pole of its source node
         I(DRN, mid) <+ id1 - gm1 * V(mid, VSS);
@@ -90,8 +106,8 @@ module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
 
         // M3 and its load
         v3 = V(g3, VSS);
-        i3 = gm3 * v3 + gm3_2 * v3 * v3 + gm3_3 * v3 * v3 * v3;
-        I(ld, VSS) <+ id3 + i3 + c_ld * ddt(V(ld, VSS));
+        i3 = stage(v3, id3, gm3, gm3_2, gm3_3);
+        I(ld, VSS) <+ i3 + c_ld * ddt(V(ld, VSS));
         I(VDD, ld) <+ g_ld * V(VDD, ld);
         I(ld, OUT) <+ c_o * ddt(V(ld, OUT));
     end
