@@ -3,7 +3,7 @@ BUILD := build
 COILS := coil_lg coil_ls coil_ld
 CELLS := ensil_iref ensil_bias ensil_core ensil_out
 
-.PHONY: all coils bench-coils netlists layout layout-png schematic-pictures test lna signoff crossings twotone compression clean need-kit
+.PHONY: all coils bench-coils netlists layout layout-png schematic-pictures datasheet test lna signoff crossings twotone compression clean need-kit
 
 # tools and kit, each named when missing
 need-kit:
@@ -63,6 +63,12 @@ layout-png: $(DRAWN:%=$(BUILD)/gds/%.gds)
 # leaf schematics as SVG, committed under doc/schematics
 schematic-pictures: | need-kit need-xschem
 	sh tools/schematic_pictures.sh doc/schematics
+
+# datasheet plots and table from one recorded sign-off run, committed under doc/
+DATASHEET_RUN ?= $(BUILD)/signoff/ensil
+
+datasheet:
+	$(PYTHON) tools/datasheet.py $(DATASHEET_RUN) --doc doc/datasheet.md --out doc/datasheet
 
 test: all | need-ngspice
 	$(PYTHON) -m pytest -q -rxX tests

@@ -50,6 +50,8 @@ Every figure in the first table comes from `signoff run signoff/ensil.toml` as .
 | startup_mismatch (us) | at most 2 |  | 0.847 to 0.857 (30 samples, sigma 0.0023) |  |  |  |
 | saturation_margin (mV) | at least 50 | 77.2 | 74.41 | 78.32 | 74.94 | 70.6 |
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives pins, ratings, the electrical characteristics as min, typ and max over the corners, and the curves.
+
 Operating points and printed figures of the same run (extracted):
 
 | Quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot |
