@@ -20,6 +20,11 @@ noise v(out) vin lin 1 2.44e9 2.44e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
 
+* the same across 1 to 5 GHz, for the datasheet's curve
+noise v(out) vin lin 41 1e9 5e9
+setplot noise2
+wrdata noise_sweep.txt inoise_spectrum
+
 * the same bias from a settled start-up
 tran 20n 4u
 meas tran id_tran find i(vm1) at=3.9u

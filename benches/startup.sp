@@ -16,6 +16,9 @@ rload OUT 0 2k
 
 .control
 tran 10n 3u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt i(vprobe) v(vdd)
 meas tran iref_a avg i(vprobe) from=2.5u to=3u
 let threshold = 0.9 * iref_a
 meas tran t90_s when i(vprobe)=$&threshold rise=last

@@ -381,20 +381,18 @@ def plot_noise(run, path, limits=()):
     figure, (axis,) = new_figure(1)
     band(axis)
     for corner in run.corners:
-        data = table(run, "noise", corner, "noise.txt", ["inoise_spectrum"])
+        data = table(run, "noise", corner, "noise_sweep.txt", ["inoise_spectrum"])
         try:
             nf = [noise_figure_db(float(value)) for value in data["inoise_spectrum"].real]
         except MeasureError as error:
-            raise DatasheetError(f"{bench_file(run, 'noise', corner, 'noise.txt')}: {error}") from None
-        line = style(corner)
-        face = "white" if line["linestyle"] == "--" else line["color"]
-        axis.plot(data["scale"] / 1e9, nf, marker="o", markerfacecolor=face, label=corner, **line)
+            raise DatasheetError(f"{bench_file(run, 'noise', corner, 'noise_sweep.txt')}: {error}") from None
+        axis.plot(data["scale"] / 1e9, nf, label=corner, **style(corner))
     for value, label in limits:
         axis.axhline(value, color="0.5", linewidth=0.8)
         axis.annotate(label, (0.01, value), xycoords=("axes fraction", "data"), fontsize=7,
                       color="0.4", va="bottom")
-    axis.set_xlim(2.3, 2.6)
-    axis.set_ylim(0, max([value for value, _ in limits], default=axis.get_ylim()[1]) * 1.1)
+    axis.set_xlim(1, 5)
+    axis.set_ylim(0, max([value for value, _ in limits], default=axis.get_ylim()[1]) * 1.4)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("noise figure (dB)")
     axis.legend(fontsize=7, loc="lower right", ncol=5)
