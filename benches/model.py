@@ -1,7 +1,6 @@
 """Verilog-A model of ensil_rf, fitted at this corner to port runs of the listed cells, and held
 against the transistors in the LNA fixture."""
 
-import math
 import os
 import re
 import subprocess

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by reading the plan against the specification, the fix that the design now carries, and the test or run that shows the fix. Results name the run that produced them. Rows R1 to R11 come from the first review of the plan, rows S1 to S3 from a second one. Rows T1 to T8 were found by simulating the first whole circuit (five corners, crossings at 1.08 V, two-tone and compression runs, start-up from 10 ns to 1 ms ramps, .noise contributions), and rows F1 to F3 by reading the revised layout plan against the sign-off tool's rules. Severity is given with each case.
+Each row is a failing case found by reading the plan against the specification, the fix that the design now carries, and the test or run that shows the fix. Results name the run that produced them. Rows R1 to R11 come from the first review of the plan, rows S1 to S3 from a second one. Rows T1 to T8 were found by simulating the first whole circuit (five corners, crossings at 1.08 V, two-tone and compression runs, start-up from 10 ns to 1 ms ramps, .noise contributions), and rows F1 to F4 by reading the revised layout and model plan against the sign-off tool's rules. Severity is given with each case.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ Each row is a failing case found by reading the plan against the specification, 
    * - R5
      - The gain budget of 18 dB hid a core gain near 30 dB, and an IIP3 near -18 dBm.
      - Gain is budgeted near 26 dB. The tank stays at 156 ohm or more, and only the output stage's gain may be traded for IIP3.
-     - gain and function rows at every corner; model_iip3_stretch once the model exists
-     - 24.4 to 26.9 dB over the five corners (schematic)
+     - gain and function rows at every corner, and model_iip3_stretch
+     - 24.4 to 26.9 dB over the five corners (schematic, first cut); after T3, gain 19.3 to 21.5 dB (extracted) and model IIP3 -9.80 to -5.84 dBm (make model-sweeps, 2026-12-25)
    * - R6
      - The headroom case was taken at ss_cold, while ss_hot at 1.08 V leaves M3 least margin.
      - RL is sized so that M3 keeps at least 0.3 V at ss_hot.
@@ -44,9 +44,9 @@ Each row is a failing case found by reading the plan against the specification, 
      - at ss_hot Vds is 0.29 V for M1 and 0.62 V for M3 (schematic)
    * - R7
      - Model parameters from schematic leaves cannot see the extracted output capacitance.
-     - The model bench characterises ensil_rf through its ports.
-     - model_gain, not built yet (listed in signoff/pending)
-     - open
+     - The model bench lists ensil_iref and ensil_rf as its cells and fits the model at each corner to their Y-parameters at GIN, SRC, DRN and OUT, so the extracted port capacitances are in c_gin, c_src, c_tank and c_out.
+     - model_gain at every corner on the extracted cells (benches/model.py, bench model of signoff/ensil.toml), and tests/test_modelfit.py
+     - met: gain error 0.004 to 0.171 dB at the five corners (make model-sweeps, extracted, 2026-12-25; the CI run in the README)
    * - R8
      - With the whole amplifier as one drawn cell, IBC became an inner net and the start-up probe had nowhere to go.
      - ensil_iref is a cell of its own, and the start-up bench probes IBC between ensil_iref and ensil_rf.
@@ -137,3 +137,8 @@ Each row is a failing case found by reading the plan against the specification, 
      - Every RF route and the coils' landing pads lie inside ensil_rf; ensil_amp adds only the four TopMetal2 straps of VSS, IBC, IBO and VDD.
      - signoff/ensil_amp.toml: drc, lvs, gain and stability on the extracted ensil_amp with the coils' models, and the planted fault tests/faults/ibo_strap_offset.patch, which LVS must catch
      - met: gain 19.32 to 21.50 dB and mu 1.064 to 1.074 at the five corners on the extracted ensil_amp; the offset strap fails LVS (signoff/ensil_amp.toml in .ci/run, 2026-12-25)
+   * - F4
+     - The model's odd-order terms were to come from a low-frequency sweep, but CIN and CC block DC at the ports and the gates are fed through about 21 kohm, so the sweep gives zero and IIP3 reads infinite.
+     - The model bench drives GIN and DRN at 2.44 GHz at three levels each and takes a2 from the second harmonic and a3 from the change of the tone's transfer with level. The gate-bias networks (r_g, c_f, r_f and r_b) are in the model, since two tones 10 MHz apart see them.
+     - model_iip3_stretch at every corner, and make model-check (the model's two-tone intercept against the transistors' at tt, within 1 dB)
+     - model IIP3 -5.84 dBm at tt; the transistors' record at tt is in doc/model.md

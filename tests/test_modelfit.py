@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import modelfit  # noqa: E402
-from model import gain_error_db, harmonics  # noqa: E402
+from model import gain_error_db, harmonics, level_intercepts  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 
 # a parameter set of the size the extracted cell gives at tt
@@ -119,3 +119,12 @@ def test_a_missing_or_garbled_harmonic_run_fails(tmp_path):
     garbled.write_text("time v(gin) v(drn) i(vgin) i(vsrc) i(vdrn) i(vout)\n0 0 1.2 0 0 x 0\n")
     with pytest.raises(MeasureError):
         harmonics(garbled, "gin", "drn")
+
+
+@pytest.mark.parametrize("lower_third, upper_third, worst", [(-96.0, -100.0, -6.0), (-100.0, -96.0, -6.0)])
+def test_the_intercept_at_a_level_is_the_lower_side(lower_third, upper_third, worst):
+    level = {"pin_dbm": -40.0, "low": -28.0, "high": -28.0, "lower_third": lower_third, "upper_third": upper_third}
+    (pin, found, lower, upper), = level_intercepts([level])
+    assert pin == -40.0
+    assert found == pytest.approx(worst)
+    assert sorted([lower, upper]) == pytest.approx([-6.0, -4.0])

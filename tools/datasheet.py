@@ -20,6 +20,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
+from linearity import available_dbm, db, read_run, tone_amplitudes, twotone_levels  # noqa: E402
 from rfmeas import MeasureError, edwards_sinsky_mu, noise_figure_db, read_table, s11_from  # noqa: E402
 
 TYPICAL = "tt"
@@ -415,14 +416,6 @@ def plot_stability(run, path):
     return finish(figure, [axis], run.title("stability factor mu", "sp"), path)
 
 
-def startup_written(run):
-    found = [(run.folder / "spec" / "startup" / corner / "startup.txt").is_file() for corner in run.corners]
-    if any(found) and not all(found):
-        missing = [corner for corner, present in zip(run.corners, found) if not present]
-        raise DatasheetError(f"{run.folder}: the start-up waveform is missing at {', '.join(missing)}")
-    return all(found)
-
-
 def plot_startup(run, path):
     figure, (current_axis, supply_axis) = new_figure()
     for corner in run.corners:
@@ -480,6 +473,65 @@ def noise_limits(rows):
             for row in rows if row.name.startswith("noise_figure") and row.maximum is not None]
 
 
+def linearity_runs(folder, bench, corner, prefix):
+    paths = sorted(Path(folder, "spec", bench, corner).glob(f"{prefix}-*.txt"))
+    if len(paths) < 3:
+        raise DatasheetError(f"{Path(folder, 'spec', bench, corner)}: fewer than three {prefix} levels")
+    return paths
+
+
+def compression_curve(paths):
+    points = []
+    for path in paths:
+        try:
+            time, source, out = read_run(path)
+            emf, = tone_amplitudes(time, source, [2.44e9])
+            amplitude, = tone_amplitudes(time, out, [2.44e9])
+            points.append((available_dbm(emf), db(amplitude) - db(emf / 2)))
+        except MeasureError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+    return np.array(sorted(points)).T
+
+
+def twotone_curve(paths):
+    try:
+        levels = twotone_levels(paths)
+    except MeasureError as error:
+        raise DatasheetError(f"{paths[0].parent}: {error}") from None
+    return (np.array([level["pin_dbm"] for level in levels]), np.array([level["low"] for level in levels]),
+            np.array([max(level["lower_third"], level["upper_third"]) for level in levels]),
+            np.array([min(level["lower_third"], level["upper_third"]) for level in levels]))
+
+
+def plot_linearity(model, transistor_twotone, transistor_compression, path):
+    """Compression and two-tone products of the model at every corner, with the transistors at tt."""
+    figure, (gain_axis, tone_axis) = new_figure()
+    corners = sorted(folder.name for folder in Path(model, "spec", "model_sweeps").glob("*") if folder.is_dir())
+    if not corners:
+        raise DatasheetError(f"{model}: no model_sweeps runs")
+    for corner in corners:
+        pin, gain = compression_curve(linearity_runs(model, "model_sweeps", corner, "compression"))
+        gain_axis.plot(pin, gain, label=f"model {corner}", **style(corner))
+        pin, fundamental, third, _ = twotone_curve(linearity_runs(model, "model_sweeps", corner, "twotone"))
+        if corner == TYPICAL:
+            tone_axis.plot(pin, fundamental, label="model tt, each tone", **style(corner))
+        tone_axis.plot(pin, third, label=f"model {corner}, larger IM3", **style(corner))
+    pin, gain = compression_curve(linearity_runs(transistor_compression, "compression", TYPICAL, "compression"))
+    gain_axis.plot(pin, gain, "o", color="tab:green", markersize=4, label="transistors tt, schematic")
+    pin, fundamental, third, _ = twotone_curve(linearity_runs(transistor_twotone, "twotone", TYPICAL, "twotone"))
+    tone_axis.plot(pin, fundamental, "s", color="tab:green", markersize=4, label="transistors tt, each tone")
+    tone_axis.plot(pin, third, "o", color="tab:green", markersize=4, label="transistors tt, larger IM3")
+    gain_axis.set_xlabel("available input power (dBm)")
+    gain_axis.set_ylabel("gain (dB)")
+    tone_axis.set_xlabel("available power of each tone (dBm)")
+    tone_axis.set_ylabel("output at 2.44 GHz, 2.43 and 2.46 GHz (dBV)")
+    gain_axis.legend(fontsize=6)
+    tone_axis.legend(fontsize=5, loc="lower right")
+    title = ("compression and two-tone products (2.44 and 2.45 GHz): Verilog-A model (make model-sweeps) at every "
+             "corner, transistors at tt (make model-check, extracted; compression on the schematic)")
+    return finish(figure, [gain_axis, tone_axis], title, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet", description=__doc__)
     parser.add_argument("run", help="folder of one finished sign-off run, for example build/signoff/ensil")
@@ -487,6 +539,11 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/datasheet", help="folder for the plots")
     parser.add_argument("--config", help="the run's configuration (default: signoff/NAME.toml of the report)")
     parser.add_argument("--coils", default=str(ROOT / "coils"), help="folder of the coil files")
+    parser.add_argument("--model-sweeps", default="build/model_sweeps/run", help="run of make model-sweeps")
+    parser.add_argument("--transistor-twotone", default="build/linearity/twotone-tt",
+                        help="two-tone run of the transistors at tt (make model-check)")
+    parser.add_argument("--transistor-compression", default="build/linearity/compression-tt-schematic",
+                        help="compression run of the transistors at tt")
     arguments = parser.parse_args(argv)
     try:
         run = load_run(arguments.run, arguments.config)
@@ -502,12 +559,9 @@ def main(argv=None):
         written = [plot_ac(run, out / "gain_s11.png"),
                    plot_noise(run, out / "noise_figure.png", noise_limits(rows)),
                    plot_stability(run, out / "stability.png")]
-        startup = out / "startup.png"
-        if startup_written(run):
-            written.append(plot_startup(run, startup))
-        else:
-            startup.unlink(missing_ok=True)
-            print("datasheet: note: the startup bench wrote no waveform, so no start-up plot is drawn")
+        written.append(plot_startup(run, out / "startup.png"))
+        written.append(plot_linearity(arguments.model_sweeps, arguments.transistor_twotone,
+                                      arguments.transistor_compression, out / "linearity.png"))
         today = datetime.now(timezone.utc).strftime("%Y-%m-%d")
         written.append(plot_coils(arguments.coils, out / "coils.png", today))
         document.write_text(text)

@@ -68,6 +68,10 @@ Linearity, from the schematic before the retune for the drawn wiring (doc/linear
 
 The curves are the ac bench of the same run at the five corners (extracted), drawn by tools/plot_ac.py. The smallest mu lies at 0.1 GHz at every corner.
 
+## Model
+
+model/ensil_rf.va is a Verilog-A model of ensil_rf, compiled with OpenVAF (OpenVAF-reloaded, which .ci/run requires on the PATH) and loaded into ngspice with `pre_osdi`. It stands in for ensil_rf between the same pins, so the coils' models, the ESD pair and the mixer load around it are those of the transistor benches. Its equations describe M1 and M3 with their second- and third-order terms and swing limits, the cascode, the capacitances, the DRN tank with its loss, the gate-bias feeds and the port capacitances of the extracted cell. The model bench (benches/model.py) fits every parameter at each corner to port runs of the extracted ensil_iref and ensil_rf (Y-parameters from 1 MHz to 10 GHz, and drives at 2.44 GHz at three levels on GIN and on DRN), compiles the module, and runs the transistors and the model in the same LNA fixture. doc/model.md gives the equations, the extraction and the figures. `make model-sweeps` runs compression and two-tone sweeps on the model at the five corners, and `make model-check` compares the model's two-tone intercept with the transistors' at tt.
+
 ## Layout
 
 | Cell | Size (um) | Picture | Notes |
@@ -82,7 +86,7 @@ Runs outside CI are recorded in doc/crossings.md (every row at the crossings of 
 
 ## Using it
 
-Two commands serve a fresh machine with the IHP SG13G2 kit under $PDK_ROOT and ngspice, xschem, Magic and signoff installed. The first builds the coils, the netlists and the layout and runs the whole amplifier on the extracted transistors at the typical corner (the tone after a cold start). The second installs the Python packages, builds everything and runs the tests and the sign-off of every configuration.
+Two commands serve a fresh machine with the IHP SG13G2 kit under $PDK_ROOT and ngspice, xschem, Magic, OpenVAF and signoff installed. The first builds the coils, the netlists and the layout and runs the whole amplifier on the extracted transistors at the typical corner (the tone after a cold start). The second installs the Python packages, builds everything and runs the tests and the sign-off of every configuration.
 
 ```
 make lna
@@ -110,10 +114,11 @@ The project needs `signoff`, the sign-off tool of this design flow, which checks
 | spice/ | hand-written upper levels ensil_rf, ensil_amp and ensil_lna |
 | layout/ | one Magic script for each drawn cell, and the script that runs them |
 | spiral/, coils/ | the coil tool and the coil and placement files |
-| benches/ | ngspice testbenches, the gm command bench and the measurement scripts |
+| model/ | the Verilog-A model of ensil_rf |
+| benches/ | ngspice testbenches, the gm and model command benches, the model's fitting code and the measurement scripts |
 | signoff/ | sign-off configurations, the specification's limits and the list of open items |
-| tools/ | the crossing runs, the layout rule measurement, EXTBlock for rppd, and the pictures |
-| doc/ | coil tool reference, design review, design notes, crossings, linearity, pictures |
+| tools/ | the crossing runs, the layout rule measurement, EXTBlock for rppd, the model check, the datasheet and the pictures |
+| doc/ | datasheet, model and coil tool references, design review, design notes, crossings, linearity, pictures |
 | tests/ | pytest suites, test inputs in tests/cases and planted faults in tests/faults |
 
 The leaf cells are sized as follows. ensil_iref is a constant-gm beta multiplier of unit groups of M1 (sg13_lv_nmos, w = 4 um, l = 0.13 um, ng = 4) that feeds about 640 uA into IBC at tt (doc/notes/iref-design.md). ensil_bias carries a self-biased cascode replica of a quarter of M1 and M2, so the core's M1 and the replica see the same drain voltage at every supply (doc/notes/cascode-gate-bias.md). M1 is 64 and M2 128 unit groups at about 2.6 mA. The output stage M3 is ten unit groups at about 1.2 mA with a 134 ohm rppd load.
@@ -124,6 +129,7 @@ The leaf cells are sized as follows. ensil_iref is a constant-gm beta multiplier
 |---|---|---|
 | tests/faults/startup_pullup_w_l_swapped.patch | ensil_iref, schematic and layout | the power row (the start-up injector stays on) |
 | tests/faults/startup_injector_on_pair_gate.patch | ensil_iref, schematic and layout | the startup_release row |
+| tests/faults/cin_one_unit.patch | ensil_rf, schematic and layout: CIN as one unit of four | the input_match row; the model bench's gain_db and s11_db move with it (21.35 to 19.04 dB and -17.43 to -4.57 dB at tt) |
 | tests/faults/ibo_strap_offset.patch | ensil_amp's layout | LVS of signoff/ensil_amp.toml |
 
 ## Open items

@@ -131,7 +131,7 @@ Printed by the benches of the same run, at the five corners:
 | function.out_mv | Output amplitude for a -40 dBm tone | 25.31 | 34.15 | 36.98 | mV | extracted |
 <!-- end electrical characteristics -->
 
-The rows of the Verilog-A model (model_gain and model_iip3_stretch) come from the model bench, and their figures appear here once a run includes it.
+The rows of the Verilog-A model (model_gain and model_iip3_stretch) come from the model bench, which fits the model of ensil_rf at each corner to port runs of the extracted ensil_iref and ensil_rf and then runs the transistors and the model in the same LNA fixture. [model.md](model.md) gives the model's equations, its extraction and its figures at every corner.
 
 ## Curves
 
@@ -143,19 +143,23 @@ Gain is the voltage gain from the source's available voltage to OUT across the m
 
 ![Noise figure at the five corners](datasheet/noise_figure.png)
 
-The noise bench runs .noise at 2.44 GHz alone, so the noise figure is given at that one frequency for each corner (extracted). It is F = 1 + vn^2 / (4 k 290 K 50 ohm), with vn the input-referred noise of everything but the noiseless source resistor.
+The noise bench runs .noise from 1 to 5 GHz (41 points) beside its row's run at 2.44 GHz (extracted). The noise figure is F = 1 + vn^2 / (4 k 290 K 50 ohm), with vn the input-referred noise of everything but the noiseless source resistor.
 
 ![Stability factor mu at the five corners](datasheet/stability.png)
 
 mu is the Edwards-Sinsky factor from the two-port S-parameters with 50 ohm at RFIN and OUT, 0.1 to 20 GHz (sp bench, extracted).
 
-The start-up bench writes no waveform, so no start-up curve is drawn. Its figures (t90 and the settled reference current) are in the table.
+![Start-up of the reference at the five corners](datasheet/startup.png)
+
+The reference current into IBC after a 1 us supply ramp from zero (startup bench, extracted). t90 in the table is counted from the start of the ramp.
 
 ![L and Q of the three coils](datasheet/coils.png)
 
 L and Q of each coil are seen into P1 with P2 grounded, at the typical corner and 27 C, computed by the coil tool from coils/*.toml (solid) and from the fitted subcircuit (dotted). The vertical line marks 2.44 GHz.
 
-Compression and two-tone curves come from the model bench and will be added with it. The linearity figures on the schematic are recorded in [linearity.md](linearity.md).
+![Compression and two-tone products, model and transistors](datasheet/linearity.png)
+
+Compression (left) and the two-tone products (right, tones at 2.44 and 2.45 GHz) on the Verilog-A model at the five corners come from `make model-sweeps`, and the transistors' points at tt from the runs of [model.md](model.md) (two-tone on the extracted cells, compression on the schematic). The model compresses about 4 dB earlier than the transistors, because its stages' swing is limited at the cut-off of a square-law device, and its products rise faster than the third power above -30 dBm a tone for the same reason. Below that, its intercept is that of its fitted third-order terms. The figures are tabled in [model.md](model.md) and [linearity.md](linearity.md).
 
 ## Schematics and layout
 

@@ -1,0 +1,68 @@
+# Verilog-A model of ensil_rf
+
+The module ensil_rf_va (model/ensil_rf.va) stands in for ensil_rf between the same eight pins (VDD, VSS, IBC, IBO, GIN, SRC, DRN and OUT). The coils' fitted subcircuits, the pad's ESD pair and the mixer load around it are the ones that the transistor testbenches use. It is compiled with OpenVAF (OpenVAF-reloaded, on the machine's PATH, checked by .ci/run) and loaded into ngspice with `pre_osdi`. Its parameters are not typed in. The model bench (benches/model.py, bench `model` of signoff/ensil.toml) fits them at every corner to runs of the extracted ensil_iref and ensil_rf through their pins, and then holds the model against the transistors in the same run.
+
+## Equations
+
+The model is continuous-time only, with no cross, timer, transition, idtmod or absdelay. Inner nodes are vg (M1's gate), flt (the bias filter), mid (M1's drain), g3 (M3's gate) and ld (M3's drain). Voltages of vg, mid and g3 are deviations from their operating point.
+
+| Part | Equation | Parameters |
+|---|---|---|
+| mirror inputs | I(IBC) = V(IBC) / r_ibc, I(IBO) = V(IBO) / r_ibo | r_ibc, r_ibo |
+| port capacitances | C d/dt V at GIN, SRC and OUT | c_gin, c_src, c_out |
+| input coupling | c_in from GIN to vg | c_in |
+| gate bias feed | r_g from vg to flt, c_f and r_f from flt to VSS | r_g, c_f, r_f |
+| M1 | i1 = stage(V(vg, SRC)), from mid to SRC, with gmb1 V(VSS, SRC) and gds1 V(mid, SRC) | id1, gm1, gm1_2, gm1_3, gmb1, gds1 |
+| M1 capacitances | c_gs to SRC, c_gv to VSS, c_gm to mid, c_gd to DRN | c_gs, c_gv, c_gm, c_gd |
+| cascode M2 | id1 - gm1 V(mid) from DRN to mid, gm1 tau_cas on mid | tau_cas |
+| tank at DRN | c_tank and g_tank from DRN to VDD (CTR, RQ, the cascode's output and the wiring) | c_tank, g_tank |
+| coupling into the output stage | c_c from DRN to g3, c_g3 and r_b from g3 to VSS, c_gd3 from g3 to ld | c_c, c_g3, r_b, c_gd3 |
+| M3 | i3 = stage(V(g3)), from ld to VSS | id3, gm3, gm3_2, gm3_3 |
+| load | g_ld from VDD to ld, c_ld to VSS, c_o from ld to OUT | g_ld, c_ld, c_o |
+
+Each stage's current is the fitted polynomial id + gm v + a2 v^2 + a3 v^3 about its bias. For a large drive the gate swing v is limited to 2 id / gm, the overdrive of a square-law device at that bias, by v / (1 + (v / v_lim)^12)^(1/12), which is flat to the 13th order and so leaves the fitted terms as they are. The current is then held at or above zero by a smooth ramp whose corner is a fiftieth of the bias. M2 is taken with M1's transconductance, because only the time constant of its source node shows at the pins.
+
+The model has no noise sources, so it serves gain, match, compression and intermodulation, and never noise figure.
+
+## Extraction
+
+At each corner the bench writes one deck with signoff's header and netlist of the listed cells. ensil_iref feeds ensil_rf as in ensil_amp, each supply and bias line has its own 0 V probe, and every RF pin is held by a source at its DC level in the LNA (GIN, SRC and OUT at 0 V, DRN at VDD). The deck runs these analyses.
+
+| Run | Gives |
+|---|---|
+| operating point, checked against a 4 us transient within 5% | id1 (SRC), id3 (the supply pin of ensil_rf), r_ibc and r_ibo (voltage over current at IBC and IBO) |
+| four ac runs, one pin driven at a time, 1 MHz to 10 GHz, 20 points a decade | the 4 x 4 Y-parameters at GIN, SRC, DRN and OUT |
+| GIN driven at 2.44 GHz with 15, 30 and 60 mV, 7 periods | M1's a2 and a3 (gm1_2, gm1_3) from the current into DRN |
+| DRN driven at 2.44 GHz with 30, 60 and 120 mV about VDD, 7 periods | M3's a2 and a3 (gm3_2, gm3_3) from the current into OUT |
+
+The linear parameters are fitted to the Y-parameters by least squares in benches/modelfit.py, first the input side (GIN and SRC driven) and then the output side (DRN and OUT driven), 24 fixed-seed starts each, and then all together. Each entry's error is taken relative to the largest entry of its row, the band from 1.8 to 3.2 GHz counts four times and the range below 100 MHz a third. The bench prints the largest remaining error between 2.2 and 2.7 GHz as fit_error_pct.
+
+The odd-order terms cannot come from a DC sweep, because CIN and CC block DC at the pins and the gates are fed through about 21 kohm, so the drive is at RF. The fitted linear network carries each drive to the stage's controlling voltage and each current back to the observed pin. a2 comes from the second harmonic at the lowest level. a3 comes from the change of the tone's own transfer with level, fitted against the square of the level with a fifth-order term beside it, less the a2 squared products that the network returns to the controlling voltage at DC and at twice the tone. The third harmonic is not used for a3, because at 7.3 GHz it mostly carries the device's nonlinear capacitances (doc/notes/model-odd-terms.md).
+
+The fitted parameters describe the pins, and where two elements only show together at the pins the fit may split them differently from the drawn devices. c_in, for example, is 1.19 pF at tt against 2.4 pF drawn, and c_c and c_g3 trade against each other from corner to corner. tests/test_modelfit.py recovers a known network from its own Y-parameters (gm1 within 2%, c_o within 5%, Y within 0.5% in the band), recovers known a2 and a3 from synthetic drives, and fails on missing or garbled input.
+
+## Figures
+
+The model bench runs the transistors (ensil_amp from the listed cells) and the model in the LNA fixture, each with an ac run from 2.40 to 2.48 GHz, and the model alone in the transistors' two-tone testbench (2.44 and 2.45 GHz, -40, -36 and -32 dBm each, 300 ns from the operating point, from 99 ns). Its decks use benches/ensil_amp_model.spice, which leaves ensil_iref out of the model's runs, because the model takes its bias from its parameters and the reference's transistors would slow every time step (doc/notes/model-reference-left-out.md).
+
+Figures of `make model-sweeps` (benches/model_sweeps.toml, the same bench with the sweeps below, extracted ensil_iref and ensil_rf at the five corners, 2026-12-25):
+
+| Corner | fit error (%) | Transistors, gain (dB) | Model, gain (dB) | gain_error_db | Model S11 (dB) | Model IIP3 (dBm) | Model P1dB (dBm) | OUT at P1dB (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.69 | 21.24 | 21.34 | 0.107 | -17.43 | -5.84 | -21.5 | 276 |
+| ss_cold | 2.10 | 20.55 | 20.55 | 0.004 | -16.15 | -6.89 | -22.9 | 213 |
+| ss_hot | 0.96 | 19.32 | 19.49 | 0.164 | -17.87 | -9.80 | -19.7 | 273 |
+| ff_cold | 2.18 | 21.50 | 21.60 | 0.107 | -16.84 | -7.38 | -22.0 | 270 |
+| ff_hot | 1.24 | 20.88 | 21.05 | 0.171 | -15.56 | -6.04 | -19.6 | 333 |
+
+model_gain holds at every corner with at least 0.33 dB to spare, and model_iip3_stretch (-12 dBm) is met at every corner. The transistors' S11 at the same corners lies between -15.4 and -18.5 dB (README).
+
+## Records on the model
+
+`make model-sweeps` adds a two-tone sweep from -40 to -12 dBm a tone and a compression sweep from -36 to -4 dBm in 2 dB steps to the bench at every corner. Each corner takes about 3.5 minutes, of which the characterisation takes 2.5. The intercept taken at each level from its own products is steady from -40 to -32 dBm (tt -5.90 to -5.76 dBm, ss_hot -9.75 to -9.85 dBm). Above -30 dBm a tone, the peaks of the two tones reach the stages' swing limits, the products rise faster than the third power and the intercept read at one level falls to between -17.1 and -10.9 dBm at -26 dBm, then recovers as the stages saturate. doc/datasheet/linearity.png draws both sweeps with the transistors' records.
+
+## Model against transistors
+
+`make model-check` runs the transistors' two-tone bench at tt (benches/linearity.toml, extracted, about two hours) and the model bench at tt, and tools/model_check.py compares the intercepts within 1 dB. At -40 dBm, the one level of the transistors' run recorded so far, the transistors give -28.77 dBV for each tone and -96.03 and -99.43 dBV for the lower and upper products, and the model -28.67, -96.87 and -108.45 dBV. The larger product, which sets IIP3, lies within 0.9 dB.
+
+The transistors compress later than the model. On the schematic at tt, before the core was retuned for its drawn wiring (doc/linearity.md), the input P1dB was -17.3 dBm with 454 mV at OUT, against -21.5 dBm and 276 mV on the model. The swing limit 2 id / gm is the cut-off of a square-law device, and M1 and M3 sit in moderate inversion, where the real device carries current beyond it (doc/notes/model-large-signal.md). The model's compression is therefore a low estimate.
