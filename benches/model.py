@@ -24,6 +24,8 @@ PERIODS = 7
 STEPS_PER_PERIOD = 64
 GIN_DRIVES = (0.015, 0.03, 0.06)
 DRN_DRIVES = (0.03, 0.06, 0.12)
+GIN_LARGE = 0.2
+DRN_LARGE = 0.4
 TWOTONE_LEVELS = (-40, -36, -32)
 PORT_CURRENTS = "i(vgin) i(vsrc) i(vdrn) i(vout)"
 
@@ -133,7 +135,7 @@ def characterise_deck(header, netlist, vdd):
     step = f"{period / STEPS_PER_PERIOD:.6g}"
     stop = f"{PERIODS * period:.6g}"
     runs = []
-    for port, offset, drives in (("vgin", 0, GIN_DRIVES), ("vdrn", vdd, DRN_DRIVES)):
+    for port, offset, drives in (("vgin", 0, GIN_DRIVES + (GIN_LARGE,)), ("vdrn", vdd, DRN_DRIVES + (DRN_LARGE,))):
         for amplitude in drives:
             runs.append(TRAN_DRIVE.format(port=port, offset=offset, amplitude=amplitude, tone=TONE, step=step,
                                           stop=stop, name=f"{port[1:]}{amplitude:g}", currents=PORT_CURRENTS))
@@ -272,6 +274,13 @@ def characterise(folder, header, netlist, vdd):
     first = modelfit.stage_terms(parameters, "m1", drives["gin"], TONE)
     second = modelfit.stage_terms(parameters, "m3", drives["drn"], TONE)
     parameters.update(gm1_2=first["a2"], gm1_3=first["a3"], gm3_2=second["a2"], gm3_3=second["a3"])
+
+    # swing limits from a drive that compresses each stage
+    large = {"gin": harmonics(folder / f"gin{GIN_LARGE:g}.txt", "gin", "drn"),
+             "drn": harmonics(folder / f"drn{DRN_LARGE:g}.txt", "drn", "out")}
+    first["limit"], first["limit_at_end"] = modelfit.stage_limit(parameters, "m1", drives["gin"][0], large["gin"], TONE)
+    second["limit"], second["limit_at_end"] = modelfit.stage_limit(parameters, "m3", drives["drn"][0], large["drn"], TONE)
+    parameters.update(lim1=first["limit"], lim3=second["limit"])
     return parameters, error, first, second
 
 
@@ -308,6 +317,9 @@ def main(argv=None):
         print(f"{name} = {parameters[name]:.5g}")
     print(f"m1_fifth_share_pct = {first['fifth_share_pct']:.4g}")
     print(f"m3_fifth_share_pct = {second['fifth_share_pct']:.4g}")
+    print(f"lim1_v = {first['limit']:.4g}")
+    print(f"lim3_v = {second['limit']:.4g}")
+    print(f"limits_at_search_end = {int(first['limit_at_end']) + int(second['limit_at_end'])}")
     print(f"transistor_gain_db = {transistors['gain_db']:.5g}")
     print(f"gain_db = {model['gain_db']:.5g}")
     print(f"gain_error_db = {gain_error_db(model['gain_db'], transistors['gain_db']):.4g}")

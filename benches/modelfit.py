@@ -3,7 +3,7 @@
 import math
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 PORTS = ["GIN", "SRC", "DRN", "OUT"]
 INNER = ["vg", "flt", "mid", "g3", "ld"]
@@ -277,3 +277,58 @@ def stage_terms(parameters, stage, drives, tone):
     return {"a2": float(second.real), "a3": float(third.real), "control_v": abs(first),
             "fifth_share_pct": fifth_share, "a2_angle_deg": math.degrees(np.angle(second)),
             "a3_angle_deg": math.degrees(np.angle(third))}
+
+
+STAGE_PARAMETERS = {"m1": ("id1", "gm1", "gm1_2", "gm1_3"), "m3": ("id3", "gm3", "gm3_2", "gm3_3")}
+LIMIT_RANGE = (0.2, 20.0)
+
+
+def stage_current(v, bias, gm, second, third, limit):
+    """A stage's drain current as the model writes it: the fitted polynomial of a gate swing that
+    is limited, flat to the 13th order, at limit, and held at or above zero."""
+    swing = v / (1 + (v / limit) ** 12) ** (1 / 12)
+    current = bias + gm * swing + second * swing**2 + third * swing**3
+    return 0.5 * (current + np.sqrt(current**2 + bias**2 / 2500))
+
+
+def stage_limit(parameters, stage, small, large, tone, points=1024):
+    """Swing limit of one stage, chosen so that the model's tone at a large drive falls below its
+    small-signal value by as much as the transistors' does.
+
+    small and large are (drive phasor, port current phasors) at the lowest level and at a drive
+    that compresses the stage. The limit is searched from 0.2 to 20 times 2 id / gm, the overdrive of
+    a square-law device at that bias. Returns the limit and whether it lies at an end of the search."""
+    setup = STAGES[stage]
+    bias, gm, second, third = (parameters[name] for name in STAGE_PARAMETERS[stage])
+    (small_drive, small_current), (large_drive, large_current) = small, large
+    for drive, current in (small, large):
+        if abs(drive) == 0 or len(current) < 1 or not np.all(np.isfinite([drive, *current])):
+            raise FitError(f"{stage}: a drive or its tone is missing, zero or not finite")
+    if abs(large_drive) < 2 * abs(small_drive):
+        raise FitError(f"{stage}: the large drive is not twice the small one at least")
+    transfer = small_current[0] / small_drive
+    measured = abs(large_current[0] / large_drive / transfer)
+
+    plus, minus = setup["current"]
+    unit = {plus: -1.0}
+    if minus:
+        unit[minus] = 1.0
+    voltages, _ = node_voltages(parameters, tone, {setup["drive"]: 1.0}, setup["held"])
+    control = _control(voltages, setup["control"]) * large_drive
+    _, currents = node_voltages(parameters, tone, {}, [setup["drive"]] + setup["held"], injected=unit)
+    back = currents[setup["observed"]]
+    angle = 2 * math.pi * np.arange(points) / points
+
+    def ratio(limit):
+        wave = stage_current(abs(control) * np.cos(angle), bias, gm, second, third, limit)
+        fundamental = 2 / points * np.sum(wave * np.cos(angle))
+        excess = (fundamental - gm * abs(control)) * control / abs(control)
+        return abs(1 + back * excess / (transfer * large_drive))
+
+    square_law = 2 * bias / gm
+    low, high = (square_law * factor for factor in LIMIT_RANGE)
+    if measured <= ratio(low):
+        return low, True
+    if measured >= ratio(high):
+        return high, True
+    return brentq(lambda limit: ratio(limit) - measured, low, high, xtol=1e-6 * square_law), False

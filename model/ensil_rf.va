@@ -26,6 +26,7 @@ module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
     parameter real gm1 = 45e-3 from (0:inf);
     parameter real gm1_2 = 0;
     parameter real gm1_3 = 0;
+    parameter real lim1 = 0.11 from (0:inf);
     parameter real gmb1 = 0 from [0:inf);
     parameter real gds1 = 0 from [0:inf);
     parameter real c_gs = 0.6e-12 from [0:inf);
@@ -45,6 +46,7 @@ module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
     parameter real gm3 = 10e-3 from (0:inf);
     parameter real gm3_2 = 0;
     parameter real gm3_3 = 0;
+    parameter real lim3 = 0.23 from (0:inf);
     parameter real c_gd3 = 0 from [0:inf);
     parameter real g_ld = 7.3e-3 from (0:inf);
     parameter real c_ld = 0 from [0:inf);
@@ -52,16 +54,14 @@ module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
 
     real v1, v3, i1, i3;
 
-    // A stage's gate swing v is limited to the overdrive that a square-law device has at its
-    // bias, 2 id / gm, where such a device cuts off. The limit is flat to the 13th order, so that it
-    // leaves the fitted second- and third-order terms as they are. The drain current is then held
-    // at or above zero by a smooth ramp whose corner is a fiftieth of the bias.
+    // A stage's gate swing v is limited at limit by a curve flat to the 13th order, so that the
+    // fitted second- and third-order terms stand below it, and the drain current is then held at
+    // or above zero by a smooth ramp whose corner is a fiftieth of the bias.
     analog function real stage;
-        input v, id, gm, a2, a3;
-        real v, id, gm, a2, a3;
-        real limit, swing, current;
+        input v, id, gm, a2, a3, limit;
+        real v, id, gm, a2, a3, limit;
+        real swing, current;
         begin
-            limit = 2 * id / gm;
             swing = v / pow(1 + pow(v / limit, 12), 1.0 / 12);
             current = id + gm * swing + a2 * swing * swing + a3 * swing * swing * swing;
             stage = 0.5 * (current + sqrt(current * current + id * id / 2500));
@@ -85,7 +85,7 @@ module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
 
         // M1, about its operating point
         v1 = V(vg, SRC);
-        i1 = stage(v1, id1, gm1, gm1_2, gm1_3);
+        i1 = stage(v1, id1, gm1, gm1_2, gm1_3, lim1);
         I(vg, SRC) <+ c_gs * ddt(v1);
         I(vg, VSS) <+ c_gv * ddt(V(vg, VSS));
         I(vg, mid) <+ c_gm * ddt(V(vg, mid));
@@ -106,7 +106,7 @@ module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
 
         // M3 and its load
         v3 = V(g3, VSS);
-        i3 = stage(v3, id3, gm3, gm3_2, gm3_3);
+        i3 = stage(v3, id3, gm3, gm3_2, gm3_3, lim3);
         I(ld, VSS) <+ i3 + c_ld * ddt(V(ld, VSS));
         I(VDD, ld) <+ g_ld * V(VDD, ld);
         I(ld, OUT) <+ c_o * ddt(V(ld, OUT));

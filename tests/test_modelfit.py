@@ -128,3 +128,41 @@ def test_the_intercept_at_a_level_is_the_lower_side(lower_third, upper_third, wo
     assert pin == -40.0
     assert found == pytest.approx(worst)
     assert sorted([lower, upper]) == pytest.approx([-6.0, -4.0])
+
+
+def large_drive(parameters, limit, amplitude, points=1024):
+    """Port currents that the ideal stage gives, with the model's own limit, at one drive level."""
+    angle = 2 * math.pi * np.arange(points) / points
+    wave = modelfit.stage_current(amplitude * np.cos(angle), parameters["id1"], parameters["gm1"],
+                                  parameters["gm1_2"], parameters["gm1_3"], limit)
+    return amplitude + 0j, [2 / points * np.sum(wave * np.cos(angle)) + 0j]
+
+
+@pytest.mark.parametrize("factor", [0.6, 0.8, 1.5])
+def test_a_known_swing_limit_is_recovered(factor):
+    parameters = ideal_stage()
+    parameters.update(id1=2.6e-3, gm1_2=0.35, gm1_3=0.3)
+    limit = factor * 2 * parameters["id1"] / parameters["gm1"]
+    small = large_drive(parameters, limit, 0.005)
+    found, at_end = modelfit.stage_limit(parameters, "m1", small, large_drive(parameters, limit, 0.2), 2.44e9)
+    assert not at_end
+    assert found == pytest.approx(limit, rel=0.01)
+
+
+def test_a_stage_that_does_not_compress_gives_the_end_of_the_search():
+    parameters = ideal_stage()
+    parameters.update(id1=2.6e-3, gm1_2=0.35, gm1_3=0.3)
+    small = (0.005 + 0j, [parameters["gm1"] * 0.005 + 0j])
+    large = (0.2 + 0j, [parameters["gm1"] * 0.2 * 1.5 + 0j])
+    found, at_end = modelfit.stage_limit(parameters, "m1", small, large, 2.44e9)
+    assert at_end
+    assert found == pytest.approx(20 * 2 * parameters["id1"] / parameters["gm1"])
+
+
+def test_a_large_drive_below_twice_the_small_one_fails():
+    parameters = ideal_stage()
+    parameters.update(id1=2.6e-3, gm1_2=0.35, gm1_3=0.3)
+    with pytest.raises(modelfit.FitError):
+        modelfit.stage_limit(parameters, "m1", (0.1 + 0j, [4e-3 + 0j]), (0.15 + 0j, [6e-3 + 0j]), 2.44e9)
+    with pytest.raises(modelfit.FitError):
+        modelfit.stage_limit(parameters, "m1", (0.01 + 0j, [4e-4 + 0j]), (0.2 + 0j, [np.nan]), 2.44e9)
