@@ -25,7 +25,7 @@ STEPS_PER_PERIOD = 64
 GIN_DRIVES = (0.015, 0.03, 0.06)
 DRN_DRIVES = (0.03, 0.06, 0.12)
 GIN_LARGE = 0.2
-DRN_LARGE = 0.4
+DRN_LARGE = 0.8
 TWOTONE_LEVELS = (-40, -36, -32)
 PORT_CURRENTS = "i(vgin) i(vsrc) i(vdrn) i(vout)"
 
