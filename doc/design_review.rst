@@ -36,7 +36,7 @@ Each row is a failing case found by reading the plan against the specification, 
      - The gain budget of 18 dB hid a core gain near 30 dB, and an IIP3 near -18 dBm.
      - Gain is budgeted near 26 dB. The tank stays at 156 ohm or more, and only the output stage's gain may be traded for IIP3.
      - gain and function rows at every corner, and model_iip3_stretch
-     - 24.4 to 26.9 dB over the five corners (schematic, first cut); after T3, gain 19.3 to 21.5 dB (extracted) and model IIP3 -9.80 to -5.84 dBm (make model-sweeps, 2026-12-25)
+     - 24.4 to 26.9 dB over the five corners (schematic, first cut); after T3, gain 19.3 to 21.5 dB (extracted) and model IIP3 -9.80 to -5.86 dBm (make model-sweeps, 2026-12-25)
    * - R6
      - The headroom case was taken at ss_cold, while ss_hot at 1.08 V leaves M3 least margin.
      - RL is sized so that M3 keeps at least 0.3 V at ss_hot.
@@ -141,4 +141,4 @@ Each row is a failing case found by reading the plan against the specification, 
      - The model's odd-order terms were to come from a low-frequency sweep, but CIN and CC block DC at the ports and the gates are fed through about 21 kohm, so the sweep gives zero and IIP3 reads infinite.
      - The model bench drives GIN and DRN at 2.44 GHz at three levels each and takes a2 from the second harmonic and a3 from the change of the tone's transfer with level. The gate-bias networks (r_g, c_f, r_f and r_b) are in the model, since two tones 10 MHz apart see them.
      - model_iip3_stretch at every corner, and make model-check (the model's two-tone intercept against the transistors' at tt, within 1 dB)
-     - model IIP3 -5.84 dBm at tt; the transistors' record at tt is in doc/model.md
+     - model IIP3 -5.86 dBm at tt, -9.80 to -5.86 dBm over the five corners (make model-sweeps, 2026-12-25); the transistors' two-tone record at tt is in doc/model.md

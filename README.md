@@ -28,7 +28,7 @@ The three spiral coils are not single-frequency pi models. They come from the pr
 
 ## Results
 
-Every figure in the first table comes from `signoff run signoff/ensil.toml` as .ci/run ran it on a clean clone on 2026-12-25 (commit f1a45b0), with ensil_iref and ensil_rf as their extracted layouts (Magic, capacitance only), the two bias straps of ensil_amp as estimated 15 fF loads, and the coils as their fitted models. Every row is met at every corner except model_gain, whose Verilog-A model is not built yet. The run ended SIGNOFF OPEN, open only on that row. Rows with samples give the lowest and highest of their 30 fixed-seed samples. .ci/run took 21 min 55 s on 8 cores, from an empty build folder.
+Every figure in the first table comes from `signoff run signoff/ensil.toml` as .ci/run ran it on a clean clone on 2026-12-25 (commit 7523eef), with ensil_iref and ensil_rf as their extracted layouts (Magic, capacitance only), the two bias straps of ensil_amp as estimated 15 fF loads, and the coils as their fitted models. The model rows compare the Verilog-A model of ensil_rf, fitted in the same run at the same corner, with those extracted transistors. Every row is met at every corner, the three planted faults of the configuration are caught, and the run ended SIGNOFF PASS. Rows with samples give the lowest and highest of their 30 fixed-seed samples. .ci/run took 28 min 28 s on 8 cores, from an empty build folder, while the transistors' two-tone record ran beside it on one of the cores.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -43,8 +43,8 @@ Every figure in the first table comes from `signoff run signoff/ensil.toml` as .
 | gm_mismatch (%) | -20 to 20 | -2.34 to 3.28 (30 samples, sigma 1.3) |  |  |  |  |
 | startup (us) | at most 2 | 0.7028 | 0.8525 | 0.8103 | 0.6147 | 0.6078 |
 | power (mW) | at most 10 | 6.311 |  |  |  |  |
-| model_gain (dB) | at most 0.5 | not built (pending) |  |  |  |  |
-| model_iip3_stretch (dBm), stretch | at least -12 | not built |  |  |  |  |
+| model_gain (dB) | at most 0.5 | 0.107 | 0.004 | 0.164 | 0.107 | 0.171 |
+| model_iip3_stretch (dBm), stretch | at least -12 | -5.86 | -6.99 | -9.80 | -7.72 | -6.04 |
 | gm_mismatch_corners (%) | -20 to 20 |  |  | -14.3 to -10 (30 samples, sigma 0.97) | 8.73 to 15.5 (30 samples, sigma 1.5) |  |
 | startup_release | at least 0.9 | 0.9997 | 0.9988 | 0.9994 | 0.9998 | 0.9999 |
 | startup_mismatch (us) | at most 2 |  | 0.847 to 0.857 (30 samples, sigma 0.0023) |  |  |  |
@@ -62,7 +62,7 @@ Operating points and printed figures of the same run (extracted):
 
 The whole amplifier on its own extracted layout (`signoff run signoff/ensil_amp.toml`, same CI run) gives the same figures: gain 21.24, 20.55, 19.32, 21.50 and 20.88 dB and smallest mu 1.069, 1.074, 1.074, 1.064 and 1.064 at tt, ss_cold, ss_hot, ff_cold and ff_hot. DRC finds no violation in ensil_iref, ensil_rf or ensil_amp, and LVS matches all three (253, 284 and 537 devices).
 
-Linearity, from the schematic before the retune for the drawn wiring (doc/linearity.md): IIP3 -5.8 dBm at tt and -7.7 dBm at ss_hot, input P1dB -17.3 dBm at tt. At the crossings of the specification's ranges every row is met (doc/crossings.md, extracted).
+Linearity comes from the Verilog-A model at the five corners (model_iip3_stretch above, and `make model-sweeps` in doc/model.md) and from the transistors at tt: input P1dB -15.3 dBm on the schematic with the retuned core, and the two-tone record on the extracted cells in doc/model.md. The first linearity records, on the schematic before the retune, are in doc/linearity.md. At the crossings of the specification's ranges every row is met (doc/crossings.md, extracted).
 
 ![Gain and S11 at the five corners](doc/ac_corners.png)
 
@@ -70,7 +70,7 @@ The curves are the ac bench of the same run at the five corners (extracted), dra
 
 ## Model
 
-model/ensil_rf.va is a Verilog-A model of ensil_rf, compiled with OpenVAF (OpenVAF-reloaded, which .ci/run requires on the PATH) and loaded into ngspice with `pre_osdi`. It stands in for ensil_rf between the same pins, so the coils' models, the ESD pair and the mixer load around it are those of the transistor benches. Its equations describe M1 and M3 with their second- and third-order terms and swing limits, the cascode, the capacitances, the DRN tank with its loss, the gate-bias feeds and the port capacitances of the extracted cell. The model bench (benches/model.py) fits every parameter at each corner to port runs of the extracted ensil_iref and ensil_rf (Y-parameters from 1 MHz to 10 GHz, and drives at 2.44 GHz at three levels on GIN and on DRN), compiles the module, and runs the transistors and the model in the same LNA fixture. doc/model.md gives the equations, the extraction and the figures. `make model-sweeps` runs compression and two-tone sweeps on the model at the five corners, and `make model-check` compares the model's two-tone intercept with the transistors' at tt.
+model/ensil_rf.va is a Verilog-A model of ensil_rf, compiled with OpenVAF (OpenVAF-reloaded, which .ci/run requires on the PATH) and loaded into ngspice with `pre_osdi`. It stands in for ensil_rf between the same pins, so the coils' models, the ESD pair and the mixer load around it are those of the transistor benches. Its equations describe M1 and M3 with their second- and third-order terms and their swing limits, the cascode, the capacitances, the DRN tank with its loss, the gate-bias feeds and the port capacitances of the extracted cell. The model bench (benches/model.py) fits every parameter at each corner to port runs of the extracted ensil_iref and ensil_rf (Y-parameters from 1 MHz to 10 GHz, and drives at 2.44 GHz on GIN and on DRN at three small levels and one that compresses each stage), compiles the module, and runs the transistors and the model in the same LNA fixture. doc/model.md gives the equations, the extraction and the figures. `make model-sweeps` runs compression and two-tone sweeps on the model at the five corners, and `make model-check` compares the model's two-tone intercept with the transistors' at tt.
 
 ## Layout
 
@@ -134,4 +134,8 @@ The leaf cells are sized as follows. ensil_iref is a constant-gm beta multiplier
 
 ## Open items
 
-signoff/pending lists what is not met or not built, and CI prints it. The Verilog-A model of ensil_rf, its row model_gain (and the stretch row model_iip3_stretch, which gates nothing) and the planted circuit fault that must move one of the model's figures are not built yet. The rows lu_b and wide_space of the three cell configurations stand open as a tool item: signoff runs the rules bench at every corner and takes no figure from a command that reads the GDS rather than the extracted netlist, so tests/test_layout_drawn.py holds each drawn GDS to LU.b (at most 7.0 um against 20 um) and to no wide-line space error. Outside CI, the compression run at ss_cold has not been made, and the linearity runs have not been repeated since the core was retuned for its drawn wiring (doc/linearity.md).
+`signoff run --release` was tried on each configuration on 2026-12-25. signoff/ensil.toml ends SIGNOFF PASS (commit 7523eef). signoff/ensil_rf.toml, signoff/ensil_iref.toml and signoff/ensil_amp.toml end SIGNOFF FAIL (commit bb763b8, whose three cell configurations and their benches are those of 7523eef), because the release bars allow nothing open and their lu_b and wide_space rows stand open as the tool item below.
+
+signoff/pending lists what is not met or not built, and CI prints it. It holds two tool items and nothing else. The rows lu_b and wide_space of the three cell configurations stand open because signoff runs the rules bench at every corner and takes no figure from a command that reads the GDS rather than the extracted netlist, so tests/test_layout_drawn.py holds each drawn GDS to LU.b (at most 7.0 um against 20 um) and to no wide-line space error. For that reason the three cell configurations end SIGNOFF OPEN, and signoff/ensil.toml ends SIGNOFF PASS.
+
+Outside CI, the compression run at ss_cold on the transistors has not been made, and the transistors' compression has been run again only at tt on the schematic (doc/model.md). The model compresses 3.3 dB later than the transistors at tt (input P1dB -12.0 against -15.3 dBm), because it has no triode region for M3 (doc/notes/model-large-signal.md).

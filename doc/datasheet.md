@@ -159,7 +159,7 @@ L and Q of each coil are seen into P1 with P2 grounded, at the typical corner an
 
 ![Compression and two-tone products, model and transistors](datasheet/linearity.png)
 
-Compression (left) and the two-tone products (right, tones at 2.44 and 2.45 GHz) on the Verilog-A model at the five corners come from `make model-sweeps`, and the transistors' points at tt from the runs of [model.md](model.md) (two-tone on the extracted cells, compression on the schematic). The model compresses about 4 dB earlier than the transistors, because its stages' swing is limited at the cut-off of a square-law device, and its products rise faster than the third power above -30 dBm a tone for the same reason. Below that, its intercept is that of its fitted third-order terms. The figures are tabled in [model.md](model.md) and [linearity.md](linearity.md).
+Compression (left) and the two-tone products (right, tones at 2.44 and 2.45 GHz) on the Verilog-A model at the five corners come from `make model-sweeps`, and the transistors' points at tt from the runs of [model.md](model.md) (two-tone on the extracted cells, compression on the schematic). Up to -26 dBm a tone the model's products are those of its fitted third-order terms. Above that the stages reach their swing limits, and the model compresses 3.3 dB later than the transistors at tt (input P1dB -12.0 against -15.3 dBm), because M3's drain leaves saturation in the LNA and the model does not describe that. The figures are tabled in [model.md](model.md) and [linearity.md](linearity.md).
 
 ## Schematics and layout
 

@@ -20,7 +20,7 @@ The model is continuous-time only, with no cross, timer, transition, idtmod or a
 | M3 | i3 = stage(V(g3)), from ld to VSS | id3, gm3, gm3_2, gm3_3 |
 | load | g_ld from VDD to ld, c_ld to VSS, c_o from ld to OUT | g_ld, c_ld, c_o |
 
-Each stage's current is the fitted polynomial id + gm v + a2 v^2 + a3 v^3 about its bias. For a large drive the gate swing v is limited to 2 id / gm, the overdrive of a square-law device at that bias, by v / (1 + (v / v_lim)^12)^(1/12), which is flat to the 13th order and so leaves the fitted terms as they are. The current is then held at or above zero by a smooth ramp whose corner is a fiftieth of the bias. M2 is taken with M1's transconductance, because only the time constant of its source node shows at the pins.
+Each stage's current is the fitted polynomial id + gm v + a2 v^2 + a3 v^3 about its bias. For a large drive the gate swing v is limited at lim1 or lim3 by v / (1 + (v / lim)^12)^(1/12), which is flat to the 13th order and so leaves the fitted terms as they are, and the current is then held at or above zero by a smooth ramp whose corner is a fiftieth of the bias. M2 is taken with M1's transconductance, because only the time constant of its source node shows at the pins. The table's lim1 and lim3 belong to M1 and M3.
 
 The model has no noise sources, so it serves gain, match, compression and intermodulation, and never noise figure.
 
@@ -34,10 +34,11 @@ At each corner the bench writes one deck with signoff's header and netlist of th
 | four ac runs, one pin driven at a time, 1 MHz to 10 GHz, 20 points a decade | the 4 x 4 Y-parameters at GIN, SRC, DRN and OUT |
 | GIN driven at 2.44 GHz with 15, 30 and 60 mV, 7 periods | M1's a2 and a3 (gm1_2, gm1_3) from the current into DRN |
 | DRN driven at 2.44 GHz with 30, 60 and 120 mV about VDD, 7 periods | M3's a2 and a3 (gm3_2, gm3_3) from the current into OUT |
+| GIN driven with 0.2 V and DRN with 0.8 V, 7 periods | the swing limits lim1 and lim3, from the compression of the tone at those drives |
 
 The linear parameters are fitted to the Y-parameters by least squares in benches/modelfit.py, first the input side (GIN and SRC driven) and then the output side (DRN and OUT driven), 24 fixed-seed starts each, and then all together. Each entry's error is taken relative to the largest entry of its row, the band from 1.8 to 3.2 GHz counts four times and the range below 100 MHz a third. The bench prints the largest remaining error between 2.2 and 2.7 GHz as fit_error_pct.
 
-The odd-order terms cannot come from a DC sweep, because CIN and CC block DC at the pins and the gates are fed through about 21 kohm, so the drive is at RF. The fitted linear network carries each drive to the stage's controlling voltage and each current back to the observed pin. a2 comes from the second harmonic at the lowest level. a3 comes from the change of the tone's own transfer with level, fitted against the square of the level with a fifth-order term beside it, less the a2 squared products that the network returns to the controlling voltage at DC and at twice the tone. The third harmonic is not used for a3, because at 7.3 GHz it mostly carries the device's nonlinear capacitances (doc/notes/model-odd-terms.md).
+The odd-order terms cannot come from a DC sweep, because CIN and CC block DC at the pins and the gates are fed through about 21 kohm, so the drive is at RF. The fitted linear network carries each drive to the stage's controlling voltage and each current back to the observed pin. a2 comes from the second harmonic at the lowest level. a3 comes from the change of the tone's own transfer with level, fitted against the square of the level with a fifth-order term beside it, less the a2 squared products that the network returns to the controlling voltage at DC and at twice the tone. The third harmonic is not used for a3, because at 7.3 GHz it mostly carries the device's nonlinear capacitances (doc/notes/model-odd-terms.md). Each swing limit is searched from 0.2 to 20 times 2 id / gm (the overdrive of a square-law device at that bias) for the value at which the model's tone at the large drive falls as far below its small-signal value as the transistors' does, and the bench prints how many limits lie at an end of that search (limits_at_search_end).
 
 The fitted parameters describe the pins, and where two elements only show together at the pins the fit may split them differently from the drawn devices. c_in, for example, is 1.19 pF at tt against 2.4 pF drawn, and c_c and c_g3 trade against each other from corner to corner. tests/test_modelfit.py recovers a known network from its own Y-parameters (gm1 within 2%, c_o within 5%, Y within 0.5% in the band), recovers known a2 and a3 from synthetic drives, and fails on missing or garbled input.
 
@@ -45,24 +46,24 @@ The fitted parameters describe the pins, and where two elements only show togeth
 
 The model bench runs the transistors (ensil_amp from the listed cells) and the model in the LNA fixture, each with an ac run from 2.40 to 2.48 GHz, and the model alone in the transistors' two-tone testbench (2.44 and 2.45 GHz, -40, -36 and -32 dBm each, 300 ns from the operating point, from 99 ns). Its decks use benches/ensil_amp_model.spice, which leaves ensil_iref out of the model's runs, because the model takes its bias from its parameters and the reference's transistors would slow every time step (doc/notes/model-reference-left-out.md).
 
-Figures of `make model-sweeps` (benches/model_sweeps.toml, the same bench with the sweeps below, extracted ensil_iref and ensil_rf at the five corners, 2026-12-25):
+Figures of `make model-sweeps` (benches/model_sweeps.toml, the same bench with the sweeps below, extracted ensil_iref and ensil_rf at the five corners, commit 7523eef, 2026-12-25):
 
-| Corner | fit error (%) | Transistors, gain (dB) | Model, gain (dB) | gain_error_db | Model S11 (dB) | Model IIP3 (dBm) | Model P1dB (dBm) | OUT at P1dB (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.69 | 21.24 | 21.34 | 0.107 | -17.43 | -5.84 | -21.5 | 276 |
-| ss_cold | 2.10 | 20.55 | 20.55 | 0.004 | -16.15 | -6.89 | -22.9 | 213 |
-| ss_hot | 0.96 | 19.32 | 19.49 | 0.164 | -17.87 | -9.80 | -19.7 | 273 |
-| ff_cold | 2.18 | 21.50 | 21.60 | 0.107 | -16.84 | -7.38 | -22.0 | 270 |
-| ff_hot | 1.24 | 20.88 | 21.05 | 0.171 | -15.56 | -6.04 | -19.6 | 333 |
+| Corner | fit error (%) | Transistors, gain (dB) | Model, gain (dB) | gain_error_db | Model S11 (dB) | Model IIP3 (dBm) | lim1, lim3 (V) | Model P1dB (dBm) | OUT at P1dB (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.69 | 21.24 | 21.34 | 0.107 | -17.43 | -5.86 | 0.100, 0.563 | -12.0 | 828 |
+| ss_cold | 2.10 | 20.55 | 20.55 | 0.004 | -16.15 | -6.99 | 0.099, 0.507 | -11.2 | 827 |
+| ss_hot | 0.96 | 19.32 | 19.49 | 0.164 | -17.87 | -9.80 | 0.102, 2.90 (end) | -16.2 | 407 |
+| ff_cold | 2.18 | 21.50 | 21.60 | 0.107 | -16.84 | -7.72 | 0.099, 0.335 | -11.7 | 884 |
+| ff_hot | 1.24 | 20.88 | 21.05 | 0.171 | -15.56 | -6.04 | 0.103, 0.719 | -12.8 | 731 |
 
-model_gain holds at every corner with at least 0.33 dB to spare, and model_iip3_stretch (-12 dBm) is met at every corner. The transistors' S11 at the same corners lies between -15.4 and -18.5 dB (README).
+model_gain holds at every corner with at least 0.33 dB to spare, and model_iip3_stretch (-12 dBm) is met at every corner. The transistors' S11 at the same corners lies between -15.4 and -18.5 dB (README). At ss_hot the transistors' output stage compresses less at the 0.8 V drive than the fitted polynomial does with no limit at all (its a3 is negative there), so lim3 lies at the end of the search and the compression at ss_hot is the polynomial's own.
 
 ## Records on the model
 
-`make model-sweeps` adds a two-tone sweep from -40 to -12 dBm a tone and a compression sweep from -36 to -4 dBm in 2 dB steps to the bench at every corner. Each corner takes about 3.5 minutes, of which the characterisation takes 2.5. The intercept taken at each level from its own products is steady from -40 to -32 dBm (tt -5.90 to -5.76 dBm, ss_hot -9.75 to -9.85 dBm). Above -30 dBm a tone, the peaks of the two tones reach the stages' swing limits, the products rise faster than the third power and the intercept read at one level falls to between -17.1 and -10.9 dBm at -26 dBm, then recovers as the stages saturate. doc/datasheet/linearity.png draws both sweeps with the transistors' records.
+`make model-sweeps` adds a two-tone sweep from -40 to -12 dBm a tone and a compression sweep from -36 to -4 dBm in 2 dB steps to the bench at every corner. The five corners take about 5 minutes with five jobs, of which the characterisation takes 2.5 minutes a corner. The intercept taken at each level from its own products stays within 0.4 dB from -40 to -26 dBm a tone at every corner (tt -5.90 to -5.70 dBm, ss_hot -9.75 to -10.06 dBm). Above that the peaks of the two tones reach the stages' limits and the intercept read at one level moves between -11.1 and -1.9 dBm. doc/datasheet/linearity.png draws both sweeps with the transistors' records.
 
 ## Model against transistors
 
 `make model-check` runs the transistors' two-tone bench at tt (benches/linearity.toml, extracted, about two hours) and the model bench at tt, and tools/model_check.py compares the intercepts within 1 dB. At -40 dBm, the one level of the transistors' run recorded so far, the transistors give -28.77 dBV for each tone and -96.03 and -99.43 dBV for the lower and upper products, and the model -28.67, -96.87 and -108.45 dBV. The larger product, which sets IIP3, lies within 0.9 dB.
 
-The transistors compress later than the model. On the schematic at tt, before the core was retuned for its drawn wiring (doc/linearity.md), the input P1dB was -17.3 dBm with 454 mV at OUT, against -21.5 dBm and 276 mV on the model. The swing limit 2 id / gm is the cut-off of a square-law device, and M1 and M3 sit in moderate inversion, where the real device carries current beyond it (doc/notes/model-large-signal.md). The model's compression is therefore a low estimate.
+The transistors' compression was run at tt on the schematic (`signoff sim benches/linearity.toml compression --corner tt --schematic`, 2026-12-25, the core as retuned for its drawn wiring): gain 19.38 dB at -36 dBm, input P1dB -15.28 dBm with 452 mV at OUT, and at most 0.10 dB of expansion before it. The model at tt compresses 3.3 dB later (-11.98 dBm) and swings 828 mV at OUT. Its limits come from drives with OUT held at 0 V, where M3's drain hardly moves, while in the LNA M3's drain swings far enough to leave saturation, which the model does not describe. The two earlier limits, the square-law overdrive 2 id / gm and a limit taken at a 0.4 V drive, gave -21.5 dBm and -13.6 dBm at tt and failed to compress at ff_cold (doc/notes/model-large-signal.md).
