@@ -141,4 +141,4 @@ Each row is a failing case found by reading the plan against the specification, 
      - The model's odd-order terms were to come from a low-frequency sweep, but CIN and CC block DC at the ports and the gates are fed through about 21 kohm, so the sweep gives zero and IIP3 reads infinite.
      - The model bench drives GIN and DRN at 2.44 GHz at three levels each and takes a2 from the second harmonic and a3 from the change of the tone's transfer with level. The gate-bias networks (r_g, c_f, r_f and r_b) are in the model, since two tones 10 MHz apart see them.
      - model_iip3_stretch at every corner, and make model-check (the model's two-tone intercept against the transistors' at tt, within 1 dB)
-     - model IIP3 -5.86 dBm at tt, -9.80 to -5.86 dBm over the five corners (make model-sweeps, 2026-12-25); the transistors' two-tone record at tt is in doc/model.md
+     - met: model IIP3 -5.86 dBm against -6.28 dBm on the extracted transistors at tt, 0.42 dB apart (make model-check, 2026-12-25); -9.80 to -5.86 dBm on the model over the five corners

@@ -524,11 +524,11 @@ def plot_linearity(model, transistor_twotone, transistor_compression, path):
     gain_axis.set_xlabel("available input power (dBm)")
     gain_axis.set_ylabel("gain (dB)")
     tone_axis.set_xlabel("available power of each tone (dBm)")
-    tone_axis.set_ylabel("output at 2.44 GHz, 2.43 and 2.46 GHz (dBV)")
+    tone_axis.set_ylabel("output (dBV)")
     gain_axis.legend(fontsize=6)
     tone_axis.legend(fontsize=5, loc="lower right")
-    title = ("compression and two-tone products (2.44 and 2.45 GHz): Verilog-A model (make model-sweeps) at every "
-             "corner, transistors at tt (make model-check, extracted; compression on the schematic)")
+    title = ("compression, and two-tone products at 2.43 and 2.46 GHz: Verilog-A model at every corner (make model-sweeps),\n"
+             "transistors at tt (two-tone extracted, make model-check; compression on the schematic)")
     return finish(figure, [gain_axis, tone_axis], title, path)
 
 

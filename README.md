@@ -62,7 +62,7 @@ Operating points and printed figures of the same run (extracted):
 
 The whole amplifier on its own extracted layout (`signoff run signoff/ensil_amp.toml`, same CI run) gives the same figures: gain 21.24, 20.55, 19.32, 21.50 and 20.88 dB and smallest mu 1.069, 1.074, 1.074, 1.064 and 1.064 at tt, ss_cold, ss_hot, ff_cold and ff_hot. DRC finds no violation in ensil_iref, ensil_rf or ensil_amp, and LVS matches all three (253, 284 and 537 devices).
 
-Linearity comes from the Verilog-A model at the five corners (model_iip3_stretch above, and `make model-sweeps` in doc/model.md) and from the transistors at tt: input P1dB -15.3 dBm on the schematic with the retuned core, and the two-tone record on the extracted cells in doc/model.md. The first linearity records, on the schematic before the retune, are in doc/linearity.md. At the crossings of the specification's ranges every row is met (doc/crossings.md, extracted).
+Linearity comes from the Verilog-A model at the five corners (model_iip3_stretch above, and `make model-sweeps` in doc/model.md) and from the transistors at tt: input P1dB -15.3 dBm on the schematic with the retuned core, and IIP3 -6.28 dBm from the two-tone record on the extracted cells, against -5.86 dBm on the model (`make model-check`, doc/model.md). The first linearity records, on the schematic before the retune, are in doc/linearity.md. At the crossings of the specification's ranges every row is met (doc/crossings.md, extracted).
 
 ![Gain and S11 at the five corners](doc/ac_corners.png)
 

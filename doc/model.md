@@ -64,6 +64,13 @@ model_gain holds at every corner with at least 0.33 dB to spare, and model_iip3_
 
 ## Model against transistors
 
-`make model-check` runs the transistors' two-tone bench at tt (benches/linearity.toml, extracted, about two hours) and the model bench at tt, and tools/model_check.py compares the intercepts within 1 dB. At -40 dBm, the one level of the transistors' run recorded so far, the transistors give -28.77 dBV for each tone and -96.03 and -99.43 dBV for the lower and upper products, and the model -28.67, -96.87 and -108.45 dBV. The larger product, which sets IIP3, lies within 0.9 dB.
+`make model-check` runs the transistors' two-tone bench at tt (benches/linearity.toml, extracted, about two and a half hours on a loaded machine) and the model bench at tt, and tools/model_check.py compares the intercepts within 1 dB. On 2026-12-25 (commit 7523eef) it gave:
+
+| | IIP3 (dBm) | lower, upper product's intercept (dBm) | third-order slopes | gain (dB) |
+|---|---|---|---|---|
+| transistors, extracted | -6.28 | -6.28, -4.79 | 2.95, 3.04 | 21.22 |
+| model | -5.86 | -5.86, -0.06 | 2.98, 2.97 | 21.33 |
+
+The model's IIP3 lies 0.42 dB above the transistors', so it agrees within 1 dB. The upper product, which does not set IIP3, is 4.7 dB weaker in the model than in the transistors. The two products differ through the second-order terms mixed with the 10 MHz difference tone at the gate-bias networks, and the model reproduces the 10 MHz product at OUT within 10% (0.88 against 0.80 mV at -40 dBm) but not the phase that sets the upper product.
 
 The transistors' compression was run at tt on the schematic (`signoff sim benches/linearity.toml compression --corner tt --schematic`, 2026-12-25, the core as retuned for its drawn wiring): gain 19.38 dB at -36 dBm, input P1dB -15.28 dBm with 452 mV at OUT, and at most 0.10 dB of expansion before it. The model at tt compresses 3.3 dB later (-11.98 dBm) and swings 828 mV at OUT. Its limits come from drives with OUT held at 0 V, where M3's drain hardly moves, while in the LNA M3's drain swings far enough to leave saturation, which the model does not describe. The two earlier limits, the square-law overdrive 2 id / gm and a limit taken at a 0.4 V drive, gave -21.5 dBm and -13.6 dBm at tt and failed to compress at ff_cold (doc/notes/model-large-signal.md).
