@@ -12,15 +12,15 @@ The model is continuous-time only, with no cross, timer, transition, idtmod or a
 | port capacitances | C d/dt V at GIN, SRC and OUT | c_gin, c_src, c_out |
 | input coupling | c_in from GIN to vg | c_in |
 | gate bias feed | r_g from vg to flt, c_f and r_f from flt to VSS | r_g, c_f, r_f |
-| M1 | i1 = stage(V(vg, SRC)), from mid to SRC, with gmb1 V(VSS, SRC) and gds1 V(mid, SRC) | id1, gm1, gm1_2, gm1_3, gmb1, gds1 |
+| M1 | i1 = stage(V(vg, SRC)), from mid to SRC, with gmb1 V(VSS, SRC) and gds1 V(mid, SRC) | id1, gm1, gm1_2, gm1_3, lim1, gmb1, gds1 |
 | M1 capacitances | c_gs to SRC, c_gv to VSS, c_gm to mid, c_gd to DRN | c_gs, c_gv, c_gm, c_gd |
 | cascode M2 | id1 - gm1 V(mid) from DRN to mid, gm1 tau_cas on mid | tau_cas |
 | tank at DRN | c_tank and g_tank from DRN to VDD (CTR, RQ, the cascode's output and the wiring) | c_tank, g_tank |
 | coupling into the output stage | c_c from DRN to g3, c_g3 and r_b from g3 to VSS, c_gd3 from g3 to ld | c_c, c_g3, r_b, c_gd3 |
-| M3 | i3 = stage(V(g3)), from ld to VSS | id3, gm3, gm3_2, gm3_3 |
+| M3 | i3 = stage(V(g3)), from ld to VSS | id3, gm3, gm3_2, gm3_3, lim3 |
 | load | g_ld from VDD to ld, c_ld to VSS, c_o from ld to OUT | g_ld, c_ld, c_o |
 
-Each stage's current is the fitted polynomial id + gm v + a2 v^2 + a3 v^3 about its bias. For a large drive the gate swing v is limited at lim1 or lim3 by v / (1 + (v / lim)^12)^(1/12), which is flat to the 13th order and so leaves the fitted terms as they are, and the current is then held at or above zero by a smooth ramp whose corner is a fiftieth of the bias. M2 is taken with M1's transconductance, because only the time constant of its source node shows at the pins. The table's lim1 and lim3 belong to M1 and M3.
+Each stage's current is the fitted polynomial id + gm v + a2 v^2 + a3 v^3 about its bias. For a large drive the gate swing v is limited at lim1 or lim3 by v / (1 + (v / lim)^12)^(1/12), which is flat to the 13th order and so leaves the fitted terms as they are, and the current is then held at or above zero by a smooth ramp whose corner is a fiftieth of the bias. M2 is taken with M1's transconductance, because only the time constant of its source node shows at the pins.
 
 The model has no noise sources, so it serves gain, match, compression and intermodulation, and never noise figure.
 
