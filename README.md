@@ -28,7 +28,7 @@ The three spiral coils are not single-frequency pi models. They come from the pr
 
 ## Results
 
-Every figure in the first table comes from `signoff run signoff/ensil.toml` as .ci/run ran it on a clean clone on 2026-12-25 (commit 7523eef), with ensil_iref and ensil_rf as their extracted layouts (Magic, capacitance only), the two bias straps of ensil_amp as estimated 15 fF loads, and the coils as their fitted models. The model rows compare the Verilog-A model of ensil_rf, fitted in the same run at the same corner, with those extracted transistors. Every row is met at every corner, the three planted faults of the configuration are caught, and the run ended SIGNOFF PASS. Rows with samples give the lowest and highest of their 30 fixed-seed samples. .ci/run took 28 min 28 s on 8 cores, from an empty build folder, while the transistors' two-tone record ran beside it on one of the cores.
+Every figure in the first table comes from `signoff run signoff/ensil.toml` as .ci/run ran it on a clean clone on 2026-12-25 (commit 7523eef), with ensil_iref and ensil_rf as their extracted layouts (Magic, capacitance only), the two bias straps of ensil_amp as estimated 15 fF loads, and the coils as their fitted models. The model rows compare the Verilog-A model of ensil_rf, fitted in the same run at the same corner, with those extracted transistors. Every row is met at every corner, the three planted faults of the configuration are caught, and the run ended SIGNOFF PASS. Rows with samples give the lowest and highest of their 30 fixed-seed samples. .ci/run took 28 min 28 s on 8 cores from an empty build folder, while the transistors' two-tone record ran beside it on one of the cores. A later .ci/run on commit 8477fa6, which changed only documents and plot labels, took 24 min 9 s with the machine to itself and gave the same figures.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
