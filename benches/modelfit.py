@@ -172,7 +172,7 @@ def fit_linear(frequencies, measured, starts=24, seed=1):
     inputs, _ = _fit(INPUT_SIDE, guess, frequencies, measured, [gin, src, drn], [gin, src], starts, rng)
     outputs, _ = _fit(OUTPUT_SIDE, inputs, frequencies, measured, [gin, src, drn, out], [drn, out], starts, rng)
     names = [name for name, _ in LINEAR]
-    found, cost = _fit(names, outputs, frequencies, measured, list(range(4)), list(range(4)), 1, rng)
+    found, _ = _fit(names, outputs, frequencies, measured, list(range(4)), list(range(4)), 1, rng)
     return found, fit_error(found, frequencies, measured)
 
 
@@ -226,6 +226,21 @@ def _control(voltages, control):
     return voltages[plus] - (voltages[minus] if minus else 0.0)
 
 
+def _stage_network(parameters, stage, frequency):
+    """What the linear network does around one stage at one frequency: the controlling voltage for
+    1 V of drive (the drive's own tone), and the observed port's current and the controlling
+    voltage for 1 A of the stage's own current."""
+    setup = STAGES[stage]
+    plus, minus = setup["current"]
+    unit = {plus: -1.0}
+    if minus:
+        unit[minus] = 1.0
+    voltages, _ = node_voltages(parameters, frequency, {setup["drive"]: 1.0}, setup["held"])
+    reach = _control(voltages, setup["control"])
+    voltages, currents = node_voltages(parameters, frequency, {}, [setup["drive"]] + setup["held"], injected=unit)
+    return reach, currents[setup["observed"]], _control(voltages, setup["control"])
+
+
 def stage_terms(parameters, stage, drives, tone):
     """Second- and third-order coefficients of one stage's current, i = a1 v + a2 v^2 + a3 v^3,
     from a drive at RF on the stage's input port at several levels.
@@ -237,11 +252,6 @@ def stage_terms(parameters, stage, drives, tone):
     third harmonic, at three times the tone, also carries the device's nonlinear capacitances and
     does not give the term that intermodulation near the tone sees. That change also holds a2
     squared, through the second harmonic and the shift at DC that the network returns to v."""
-    setup = STAGES[stage]
-    plus, minus = setup["current"]
-    unit = {plus: -1.0}
-    if minus:
-        unit[minus] = 1.0
     if len(drives) < 2:
         raise FitError(f"{stage}: two drive levels at least are needed, {len(drives)} given")
     for drive, current in drives:
@@ -253,13 +263,9 @@ def stage_terms(parameters, stage, drives, tone):
     if abs(drives[-1][0]) < 1.2 * abs(drives[0][0]):
         raise FitError(f"{stage}: the drive levels lie too close together")
 
-    held = [setup["drive"]] + setup["held"]
-    voltages, _ = node_voltages(parameters, tone, {setup["drive"]: 1.0}, setup["held"])
-    reach = _control(voltages, setup["control"])
-    returned = {}
-    for harmonic in (0, 1, 2):
-        voltages, currents = node_voltages(parameters, harmonic * tone, {}, held, injected=unit)
-        returned[harmonic] = (currents[setup["observed"]], _control(voltages, setup["control"]))
+    network = {harmonic: _stage_network(parameters, stage, harmonic * tone) for harmonic in (0, 1, 2)}
+    reach = network[1][0]
+    returned = {harmonic: found[1:] for harmonic, found in network.items()}
 
     lowest, current = drives[0]
     first = reach * lowest
@@ -298,7 +304,6 @@ def stage_limit(parameters, stage, small, large, tone, points=1024):
     small and large are (drive phasor, port current phasors) at the lowest level and at a drive
     that compresses the stage. The limit is searched from 0.2 to 20 times 2 id / gm, the overdrive of
     a square-law device at that bias. Returns the limit and whether it lies at an end of the search."""
-    setup = STAGES[stage]
     bias, gm, second, third = (parameters[name] for name in STAGE_PARAMETERS[stage])
     (small_drive, small_current), (large_drive, large_current) = small, large
     for drive, current in (small, large):
@@ -309,14 +314,8 @@ def stage_limit(parameters, stage, small, large, tone, points=1024):
     transfer = small_current[0] / small_drive
     measured = abs(large_current[0] / large_drive / transfer)
 
-    plus, minus = setup["current"]
-    unit = {plus: -1.0}
-    if minus:
-        unit[minus] = 1.0
-    voltages, _ = node_voltages(parameters, tone, {setup["drive"]: 1.0}, setup["held"])
-    control = _control(voltages, setup["control"]) * large_drive
-    _, currents = node_voltages(parameters, tone, {}, [setup["drive"]] + setup["held"], injected=unit)
-    back = currents[setup["observed"]]
+    reach, back, _ = _stage_network(parameters, stage, tone)
+    control = reach * large_drive
     angle = 2 * math.pi * np.arange(points) / points
 
     def ratio(limit):
