@@ -103,27 +103,26 @@ set wr_vecnames
 
 # Each level restarts from the operating point with a flat supply, because a second transient
 # in the same run starts from a wrong operating point unless the circuit is reset.
-TWOTONE_LEVEL = """reset
+LEVEL = """reset
 alter @vdd[pwl] = [ 0 {vdd} 1 {vdd} ]
 let emf = sqrt(8 * 50 * 1e-3 * 10^({level} / 10))
 alter @vlow[sin] = [ 0 $&emf 2.44e9 ]
-alter @vhigh[sin] = [ 0 $&emf 2.45e9 ]
-tran 5p 300n 99n
-wrdata twotone{level}.txt v(p1) v(out)
+alter @vhigh[sin] = [ 0 {high} 2.45e9 ]
+tran 5p {stop} {start}
+wrdata {name}{level}.txt v(p1) v(out)
 destroy"""
+
+
+def twotone_level(level, vdd):
+    return LEVEL.format(level=level, vdd=vdd, high="$&emf", stop="300n", start="99n", name="twotone")
+
+
+def compression_level(level, vdd):
+    return LEVEL.format(level=level, vdd=vdd, high=0, stop="100n", start="74n", name="compression")
 
 # records too long for sign-off, on the model alone
 SWEEP_TWOTONE = tuple(range(-40, -10, 2))
 SWEEP_COMPRESSION = tuple(range(-36, -2, 2))
-
-COMPRESSION_LEVEL = """reset
-alter @vdd[pwl] = [ 0 {vdd} 1 {vdd} ]
-let emf = sqrt(8 * 50 * 1e-3 * 10^({level} / 10))
-alter @vlow[sin] = [ 0 $&emf 2.44e9 ]
-alter @vhigh[sin] = [ 0 0 2.45e9 ]
-tran 5p 100n 74n
-wrdata compression{level}.txt v(p1) v(out)
-destroy"""
 
 NUMBER = r"([-+]?\d+\.?\d*(?:e[-+]?\d+)?)"
 
@@ -140,7 +139,7 @@ def characterise_deck(header, netlist, vdd):
             runs.append(TRAN_DRIVE.format(port=port, offset=offset, amplitude=amplitude, tone=TONE, step=step,
                                           stop=stop, name=f"{port[1:]}{amplitude:g}", currents=PORT_CURRENTS))
         runs.append(f"alter @{port}[sin] = [ {offset} 0 {TONE} ]")
-    body = CHARACTERISE.format(vdd=vdd, tone=TONE, ac="\n".join(ac.splitlines()), tran="\n".join(runs))
+    body = CHARACTERISE.format(vdd=vdd, tone=TONE, ac=ac, tran="\n".join(runs))
     return f"* ensil_rf characterised through its ports\n{header}\n.include {netlist}\n{body}\n.end\n"
 
 
@@ -244,9 +243,9 @@ def level_intercepts(levels):
 
 def sweeps(folder, header, includes, osdi, vdd):
     """Two-tone and compression sweeps over input level on the model, written to sweeps.txt."""
-    body = "\n".join(TWOTONE_LEVEL.format(level=level, vdd=vdd) for level in SWEEP_TWOTONE)
+    body = "\n".join(twotone_level(level, vdd) for level in SWEEP_TWOTONE)
     run(folder, "sweep_twotone", fixture_deck(header, includes, "two-tone sweep", FIXTURE_TWOTONE.format(levels=body), osdi))
-    body = "\n".join(COMPRESSION_LEVEL.format(level=level, vdd=vdd) for level in SWEEP_COMPRESSION)
+    body = "\n".join(compression_level(level, vdd) for level in SWEEP_COMPRESSION)
     run(folder, "sweep_compression", fixture_deck(header, includes, "compression sweep",
                                                   FIXTURE_TWOTONE.format(levels=body), osdi))
     levels = twotone_levels([folder / f"twotone{level}.txt" for level in SWEEP_TWOTONE])
@@ -302,7 +301,7 @@ def main(argv=None):
         transistors = ac_figures(folder / "transistors_ac.txt")
         model = ac_figures(folder / "model_ac.txt")
 
-        levels = "\n".join(TWOTONE_LEVEL.format(level=level, vdd=vdd) for level in TWOTONE_LEVELS)
+        levels = "\n".join(twotone_level(level, vdd) for level in TWOTONE_LEVELS)
         run(folder, "model_twotone", fixture_deck(header, model_includes, "model two-tone",
                                                   FIXTURE_TWOTONE.format(levels=levels), osdi))
         twotone = twotone_figures([folder / f"twotone{level}.txt" for level in TWOTONE_LEVELS])
