@@ -64,9 +64,9 @@ The whole amplifier on its own extracted layout (`signoff run signoff/ensil_amp.
 
 Linearity comes from the Verilog-A model at the five corners (model_iip3_stretch above, and `make model-sweeps` in doc/model.md) and from the transistors at tt: input P1dB -15.3 dBm on the schematic with the retuned core, and IIP3 -6.28 dBm from the two-tone record on the extracted cells, against -5.86 dBm on the model (`make model-check`, doc/model.md). The first linearity records, on the schematic before the retune, are in doc/linearity.md. At the crossings of the specification's ranges every row is met (doc/crossings.md, extracted).
 
-![Gain and S11 at the five corners](doc/ac_corners.png)
+![Gain and S11 at the five corners](doc/datasheet/gain_s11.png)
 
-The curves are the ac bench of the same run at the five corners (extracted), drawn by tools/plot_ac.py. The smallest mu lies at 0.1 GHz at every corner.
+The curves are the ac bench of the same run at the five corners (extracted), drawn by tools/datasheet.py (`make datasheet`). The smallest mu lies at 0.1 GHz at every corner.
 
 ## Model
 
