@@ -1,19 +1,10 @@
 ENSIL gain compression of a 2.44 GHz tone
 .include ensil_amp_lines.spice
-.include ../spice/ensil_lna.spice
+.include lna_fixture.spice
 
-vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
-xlna VDD 0 RFIN OUT ensil_lna
-
-* one tone behind 50 ohm, level set below
+* one tone behind 50 ohm on the board, level set below
 vin P1 0 dc 0 sin(0 0 2.44e9)
-rsource P1 RFIN 50
-xesdp VDD RFIN 0 diodevdd_2kv
-xesdn VDD RFIN 0 diodevss_2kv
-
-* mixer input
-cload OUT 0 200f
-rload OUT 0 2k
+rsource P1 RFIN_BOARD 50
 
 .control
 set wr_singlescale
@@ -24,7 +15,7 @@ op
 let supply_ma = -i(vdd) * 1e3
 print supply_ma
 set supply_op_ma = $&supply_ma
-let supply_v = v(vdd)
+let supply_v = v(vdd_board)
 set supply_v = $&supply_v
 
 * the same bias from a settled start-up
@@ -42,7 +33,7 @@ foreach level -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10
   let emf = sqrt(8 * 50 * 1e-3 * 10^($level / 10))
   alter @vin[sin] = [ 0 $&emf 2.44e9 ]
   tran 5p 100n 74n
-  wrdata compression{$level}.txt v(p1) v(out)
+  wrdata compression{$level}.txt v(p1) v(out,vss)
   destroy
 end
 .endc

@@ -3,9 +3,9 @@
 * the schematic that LVS compares with ensil_amp's layout, and LVS refuses ideal elements. signoff
 * supplies ensil_iref and ensil_rf, extracted or as schematics.
 
-.subckt ensil_amp VDD VSS GIN SRC DRN OUT
+.subckt ensil_amp VDD VSS VSSRF GIN SRC DRN OUT
 xiref VDD VSS IBC IBO ensil_iref
-xrf VDD VSS IBC IBO GIN SRC DRN OUT ensil_rf
+xrf VDD VSS VSSRF IBC IBO GIN SRC DRN OUT ensil_rf
 
 xwibc IBC VSS cparasitic c=15f
 xwibo IBO VSS cparasitic c=15f

@@ -2,8 +2,8 @@
 * from its parameters and the reference's transistors would only slow every time step (a 300 ns two-tone
 * run takes 11 minutes with them and seconds without). IBC and IBO keep the straps' estimated loads.
 
-.subckt ensil_amp VDD VSS GIN SRC DRN OUT
-xrf VDD VSS IBC IBO GIN SRC DRN OUT ensil_rf
+.subckt ensil_amp VDD VSS VSSRF GIN SRC DRN OUT
+xrf VDD VSS VSSRF IBC IBO GIN SRC DRN OUT ensil_rf
 
 xwibc IBC VSS cparasitic c=15f
 xwibo IBO VSS cparasitic c=15f

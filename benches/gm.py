@@ -1,16 +1,14 @@
 """Core transconductance at a corner or mismatch sample, against a typical run of the same netlist."""
 
-import hashlib
-import json
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 from rfmeas import MeasureError, deviation_pct  # noqa: E402
+from spicerun import BIAS_CHECK, printed, run  # noqa: E402
 
 LIMITS = Path("signoff/ensil.limits.toml")
 AMPLIFIER = Path("benches/ensil_amp_lines.spice")
@@ -18,23 +16,21 @@ AMPLIFIER = Path("benches/ensil_amp_lines.spice")
 BENCH = """
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 vdrn VDD DRN 0
-vsrc SRC 0 0
+vm1 SRC 0 0
 vgin GIN 0 dc 0 ac 1
-xamp VDD 0 GIN SRC DRN OUT ensil_amp
+xamp VDD 0 0 GIN SRC DRN OUT ensil_amp
 cload OUT 0 200f
 rload OUT 0 2k
 .control
 op
-print i(vsrc) v(xamp.xrf.mid) v(xamp.xrf.replica)
+let id_m1_ma = i(vm1) * 1e3
+set id_op_ma = $&id_m1_ma
+print id_m1_ma v(xamp.xrf.mid) v(xamp.xrf.replica)
 ac lin 1 10e6 10e6
-let gm = abs(i(vsrc)) / abs(v(xamp.xrf.vg))
+let gm = abs(i(vm1)) / abs(v(xamp.xrf.vg))
 print gm
-tran 50n 4u
-meas tran id_tran find i(vsrc) at=3.9u
 .endc
 """
-
-NUMBER = r"([-+]?\d+\.?\d*(?:e[-+]?\d+)?)"
 
 
 def typical_header(header, limits=LIMITS):
@@ -55,45 +51,16 @@ def typical_header(header, limits=LIMITS):
     return text
 
 
-def typical_run(folder, header, netlist, cache=Path("build/gm_typical")):
-    """The typical run, shared by every sample and corner of one netlist, since its deck is the same."""
-    text = typical_header(header)
-    statements = "\n".join(line for line in text.splitlines() if not line.startswith("*"))
-    key = hashlib.sha256((statements + BENCH + AMPLIFIER.read_text() + Path(netlist).read_text()).encode()).hexdigest()[:20]
-    stored = cache / f"{key}.json"
-    if stored.is_file():
-        return json.loads(stored.read_text())
-    found = simulate(folder, "typical", text, netlist)
-    cache.mkdir(parents=True, exist_ok=True)
-    partial = stored.with_suffix(f".{os.getpid()}")
-    partial.write_text(json.dumps(found))
-    partial.replace(stored)
-    return found
+def simulate(folder, name, header, netlist, bias_check=True):
+    deck = f"* gm {name}\n{header}\n.include {netlist}\n.include {AMPLIFIER.resolve()}\n{BENCH}"
+    if bias_check:
+        deck += f".include {BIAS_CHECK}\n"
+    return parse(run(folder, name, deck + ".end\n"))
 
 
-def simulate(folder, name, header, netlist):
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* gm {name}\n{header}\n.include {netlist}\n.include {AMPLIFIER.resolve()}\n{BENCH}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    return parse(done.stdout, done.returncode, name)
-
-
-def parse(text, returncode, name):
-    if returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small", text):
-        raise MeasureError(f"the {name} run failed")
-    found = {}
-    for key, pattern in (("gm", r"^gm = " + NUMBER), ("id_op", r"^i\(vsrc\) = " + NUMBER),
-                         ("vds_m1", r"^v\(xamp\.xrf\.mid\) = " + NUMBER),
-                         ("vds_replica", r"^v\(xamp\.xrf\.replica\) = " + NUMBER),
-                         ("id_tran", r"^id_tran\s+=\s+" + NUMBER)):
-        match = re.search(pattern, text, re.M)
-        if not match:
-            raise MeasureError(f"the {name} run printed no {key}")
-        found[key] = float(match[1])
-    if abs(found["id_op"] - found["id_tran"]) > 0.2 * abs(found["id_tran"]):
-        raise MeasureError(f"the {name} operating point ({found['id_op']:.4g} A) is not the transient's ({found['id_tran']:.4g} A)")
-    return found
+def parse(text):
+    return {"gm": printed(text, "gm"), "id_m1_ma": printed(text, "id_m1_ma"),
+            "vds_m1": printed(text, "v(xamp.xrf.mid)"), "vds_replica": printed(text, "v(xamp.xrf.replica)")}
 
 
 def main():
@@ -102,12 +69,13 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
         corner = simulate(folder, "corner", header, netlist)
-        typical = typical_run(folder, header, netlist)
+        # made afresh in this run's folder, op and ac alone
+        typical = simulate(folder, "typical", typical_header(header), netlist, bias_check=False)
         deviation = deviation_pct(corner["gm"], typical["gm"])
     except (MeasureError, StopIteration, KeyError) as error:
         print(f"gm: error: {error}")
         return 1
-    print(f"id_m1_ma = {abs(corner['id_op']) * 1e3:.5g}")
+    print(f"id_m1_ma = {abs(corner['id_m1_ma']):.5g}")
     print(f"vds_m1_v = {corner['vds_m1']:.4g}")
     print(f"vds_replica_v = {corner['vds_replica']:.4g}")
     print(f"gm_ref_ms = {typical['gm'] * 1e3:.5g}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rfmeas import Z0, MeasureError, read_table
+from rfmeas import OUTPUT, SOURCE, Z0, MeasureError, read_table
 
 LOW_TONE = 2.44e9
 HIGH_TONE = 2.45e9
@@ -55,8 +55,8 @@ def db(value):
 
 
 def read_run(path):
-    table = read_table(path, ["v(p1)", "v(out)"])
-    return table["scale"], table["v(p1)"].real, table["v(out)"].real
+    table = read_table(path, [SOURCE, OUTPUT])
+    return table["scale"], table[SOURCE].real, table[OUTPUT].real
 
 
 def intercept(levels, fundamental, third):

@@ -2,9 +2,9 @@ ENSIL saturation margins of the bias path
 
 vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 xiref VDD 0 IBC IBO ensil_iref
-xrf VDD 0 IBC IBO GIN SRC DRN OUT ensil_rf
+xrf VDD 0 0 IBC IBO GIN SRC DRN OUT ensil_rf
 vm1 SRC SRCL 0
-xcoils RFIN GIN SRCL 0 VDD DRN ensil_coils
+xcoils RFIN GIN SRCL 0 0 VDD DRN ensil_coils
 rsource RFIN 0 50
 cload OUT 0 200f
 rload OUT 0 2k
@@ -74,12 +74,6 @@ let margins[7] = mpo_margin_mv
 let margin_min_mv = vecmin(margins)
 print margin_min_mv
 
-* the same bias from a settled start-up
-tran 20n 4u
-meas tran id_tran find i(vm1) at=3.9u
-let drift = abs(id_tran * 1e3 / $id_op_ma - 1)
-if drift > 0.2
-  echo "Error: M1 draws $id_op_ma mA at the operating point, not what the transient settles to"
-end
 .endc
+.include bias_check.spice
 .end

@@ -2,7 +2,6 @@
 against the transistors in the LNA fixture."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 import modelfit  # noqa: E402
 from linearity import compression_figures, twotone_figures, twotone_levels  # noqa: E402
 from rfmeas import MeasureError, ac_figures, read_table  # noqa: E402
+from spicerun import BIAS_CHECK, printed, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "ensil_rf.va"
@@ -39,11 +39,12 @@ vibc IBC IBCR 0
 vibo IBO IBOR 0
 xwibc IBC 0 cparasitic c=15f
 xwibo IBO 0 cparasitic c=15f
-xrf VDDR 0 IBCR IBOR GIN SRC DRN OUT ensil_rf
+xrf VDDR 0 0 IBCR IBOR GIN SRC DRN OUT ensil_rf
 
 * every port held at its level in the LNA
 vgin GIN 0 dc 0 ac 0 sin(0 0 {tone})
-vsrc SRC 0 dc 0 ac 0
+vm1 SRC SRCP 0
+vsrc SRCP 0 dc 0 ac 0
 vdrn DRN 0 dc {vdd} ac 0 sin({vdd} 0 {tone})
 vout OUT 0 dc 0 ac 0
 
@@ -52,6 +53,8 @@ set wr_singlescale
 set wr_vecnames
 op
 print i(vsrc) i(vsupr) i(vibc) i(vibo) v(ibc) v(ibo)
+let id_m1_ma = i(vm1) * 1e3
+set id_op_ma = $&id_m1_ma
 
 * Y-parameters, one port driven at a time
 {ac}
@@ -59,11 +62,9 @@ print i(vsrc) i(vsupr) i(vibc) i(vibo) v(ibc) v(ibo)
 * large-signal drive at RF, first on GIN and then on DRN
 {tran}
 
-* the bias the runs above took, against a settled transient
+* quiet ports for the bias check that follows
 alter @vgin[sin] = [ 0 0 {tone} ]
 alter @vdrn[sin] = [ {vdd} 0 {tone} ]
-tran 50n 4u
-meas tran id_tran find i(vsrc) at=3.9u
 .endc
 """
 
@@ -79,21 +80,21 @@ destroy"""
 
 FIXTURE_AC = """
 vin P1 0 dc 0 ac 2
-rsource P1 RFIN 50 noisy=0
+rsource P1 RFIN_BOARD 50 noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
 op
 print i(vm1)
 ac lin 9 2.40e9 2.48e9
-wrdata {name}.txt v(p1) v(rfin) v(out)
+wrdata {name}.txt v(p1) v(rfin_board) v(out,vss)
 .endc
 """
 
 FIXTURE_TWOTONE = """
 vlow P1 P2 dc 0 sin(0 0 2.44e9)
 vhigh P2 0 dc 0 sin(0 0 2.45e9)
-rsource P1 RFIN 50
+rsource P1 RFIN_BOARD 50
 .control
 set wr_singlescale
 set wr_vecnames
@@ -109,7 +110,7 @@ let emf = sqrt(8 * 50 * 1e-3 * 10^({level} / 10))
 alter @vlow[sin] = [ 0 $&emf 2.44e9 ]
 alter @vhigh[sin] = [ 0 {high} 2.45e9 ]
 tran 5p {stop} {start}
-wrdata {name}{level}.txt v(p1) v(out)
+wrdata {name}{level}.txt v(p1) v(out,vss)
 destroy"""
 
 
@@ -124,9 +125,6 @@ def compression_level(level, vdd):
 SWEEP_TWOTONE = tuple(range(-40, -10, 2))
 SWEEP_COMPRESSION = tuple(range(-36, -2, 2))
 
-NUMBER = r"([-+]?\d+\.?\d*(?:e[-+]?\d+)?)"
-
-
 def characterise_deck(header, netlist, vdd):
     ac = "\n".join(AC_DRIVE.format(port=f"v{name}", name=name, currents=PORT_CURRENTS)
                    for name in ("gin", "src", "drn", "out"))
@@ -140,34 +138,14 @@ def characterise_deck(header, netlist, vdd):
                                           stop=stop, name=f"{port[1:]}{amplitude:g}", currents=PORT_CURRENTS))
         runs.append(f"alter @{port}[sin] = [ {offset} 0 {TONE} ]")
     body = CHARACTERISE.format(vdd=vdd, tone=TONE, ac=ac, tran="\n".join(runs))
-    return f"* ensil_rf characterised through its ports\n{header}\n.include {netlist}\n{body}\n.end\n"
-
-
-def run(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small", done.stdout + done.stderr):
-        raise MeasureError(f"the {name} run failed (see {name}.log)")
-    return done.stdout
-
-
-def printed(text, pattern, what):
-    match = re.search(pattern, text, re.M)
-    if not match:
-        raise MeasureError(f"the run printed no {what}")
-    return float(match[1])
+    return f"* ensil_rf characterised through its ports\n{header}\n.include {netlist}\n{body}\n.include {BIAS_CHECK}\n.end\n"
 
 
 def operating_point(text):
     found = {}
     for key, name in (("id1", "i(vsrc)"), ("id3", "i(vsupr)"), ("ibc", "i(vibc)"), ("ibo", "i(vibo)"),
                       ("vibc", "v(ibc)"), ("vibo", "v(ibo)")):
-        found[key] = printed(text, rf"^{re.escape(name)} = {NUMBER}", name)
-    settled = printed(text, rf"^id_tran\s+=\s+{NUMBER}", "settled drain current")
-    if abs(found["id1"] - settled) > 0.05 * abs(settled):
-        raise MeasureError(f"M1 draws {found['id1']:.4g} A at the operating point and {settled:.4g} A once settled")
+        found[key] = printed(text, name)
     if min(found["ibc"], found["ibo"], found["vibc"], found["vibo"]) <= 0:
         raise MeasureError("a bias line carries no current at the operating point")
     return {"id1": found["id1"], "id3": found["id3"], "r_ibc": found["vibc"] / found["ibc"],
@@ -211,7 +189,7 @@ def fixture_deck(header, includes, name, body, osdi=None):
 def model_card(parameters, target):
     lines = [".model ensil_rf_fit ensil_rf_va"]
     lines += [f"+ {name}={value:.8g}" for name, value in parameters.items()]
-    lines += [".subckt ensil_rf VDD VSS IBC IBO GIN SRC DRN OUT",
+    lines += [".subckt ensil_rf VDD VSS VSSRF IBC IBO GIN SRC DRN OUT",
               "nmodel VDD VSS IBC IBO GIN SRC DRN OUT ensil_rf_fit", ".ends ensil_rf"]
     target.write_text("\n".join(lines) + "\n")
     return target

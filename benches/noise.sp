@@ -4,7 +4,7 @@ ENSIL noise figure at 2.44 GHz
 
 * the source resistor is noiseless, so the input noise excludes it
 vin P1 0 dc 0 ac 1
-rsource P1 RFIN 50 noisy=0
+rsource P1 RFIN_BOARD 50 noisy=0
 
 .control
 set wr_singlescale
@@ -16,21 +16,14 @@ let id_m1_ma = i(vm1) * 1e3
 print id_m1_ma
 set id_op_ma = $&id_m1_ma
 
-noise v(out) vin lin 1 2.44e9 2.44e9
+noise v(out,vss) vin lin 1 2.44e9 2.44e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
 
 * the same across 1 to 5 GHz, for the datasheet's curve
-noise v(out) vin lin 41 1e9 5e9
+noise v(out,vss) vin lin 41 1e9 5e9
 setplot noise2
 wrdata noise_sweep.txt inoise_spectrum
-
-* the same bias from a settled start-up
-tran 20n 4u
-meas tran id_tran find i(vm1) at=3.9u
-let drift = abs(id_tran * 1e3 / $id_op_ma - 1)
-if drift > 0.2
-  echo "Error: M1 draws $id_op_ma mA at the operating point, not what the transient settles to"
-end
 .endc
+.include bias_check.spice
 .end

@@ -11,6 +11,12 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 Z0 = 50.0
 
+# columns that the RF benches write: the source, the board side of the RFIN wire, and OUT across the
+# mixer load on the die's ground
+SOURCE = "v(p1)"
+PORT = "v(rfin_board)"
+OUTPUT = "v(out,vss)"
+
 
 class MeasureError(Exception):
     pass
@@ -58,13 +64,13 @@ def s11_from(source, port):
 
 
 def ac_figures(path, frequency=2.44e9, band=(2.40e9, 2.48e9)):
-    table = read_table(path, ["v(p1)", "v(rfin)", "v(out)"])
+    table = read_table(path, [SOURCE, PORT, OUTPUT])
     scale = table["scale"]
     if np.any(np.diff(scale) <= 0):
         raise MeasureError(f"{path}: frequencies are not rising")
-    available = at_frequency(scale, table["v(p1)"], frequency) / 2
-    gain = abs(at_frequency(scale, table["v(out)"], frequency) / available)
-    reflection = np.abs(s11_from(table["v(p1)"], table["v(rfin)"]))
+    available = at_frequency(scale, table[SOURCE], frequency) / 2
+    gain = abs(at_frequency(scale, table[OUTPUT], frequency) / available)
+    reflection = np.abs(s11_from(table[SOURCE], table[PORT]))
     inside = (scale >= band[0]) & (scale <= band[1])
     if inside.sum() < 2 or scale[inside][0] > band[0] or scale[inside][-1] < band[1]:
         raise MeasureError(f"{path}: the sweep does not cover {band[0]:g} to {band[1]:g} Hz")
@@ -115,8 +121,8 @@ def tone_amplitude(time, values, frequency):
 
 
 def tone_figures(path, available, frequency=2.44e9):
-    table = read_table(path, ["v(out)"])
-    amplitude = tone_amplitude(table["scale"], table["v(out)"].real, frequency)
+    table = read_table(path, [OUTPUT])
+    amplitude = tone_amplitude(table["scale"], table[OUTPUT].real, frequency)
     return {"gain_db": 20 * math.log10(amplitude / available), "out_mv": amplitude * 1e3}
 
 

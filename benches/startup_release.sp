@@ -5,8 +5,8 @@ vdd VDD 0 dc {vdd}
 * the reference drives the signal path through a probe in IBC
 xiref VDD 0 IBC IBO ensil_iref
 vprobe IBC IBCRF 0
-xrf VDD 0 IBCRF IBO GIN SRC DRN OUT ensil_rf
-xcoils RFIN GIN SRC 0 VDD DRN ensil_coils
+xrf VDD 0 0 IBCRF IBO GIN SRC DRN OUT ensil_rf
+xcoils RFIN GIN SRC 0 0 VDD DRN ensil_coils
 rsource RFIN 0 50
 cload OUT 0 200f
 rload OUT 0 2k

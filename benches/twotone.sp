@@ -1,20 +1,11 @@
 ENSIL two-tone intermodulation at 2.44 and 2.45 GHz
 .include ensil_amp_lines.spice
-.include ../spice/ensil_lna.spice
+.include lna_fixture.spice
 
-vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
-xlna VDD 0 RFIN OUT ensil_lna
-
-* two equal tones behind 50 ohm, levels set below
+* two equal tones behind 50 ohm on the board, levels set below
 vlow P1 P2 dc 0 sin(0 0 2.44e9)
 vhigh P2 0 dc 0 sin(0 0 2.45e9)
-rsource P1 RFIN 50
-xesdp VDD RFIN 0 diodevdd_2kv
-xesdn VDD RFIN 0 diodevss_2kv
-
-* mixer input
-cload OUT 0 200f
-rload OUT 0 2k
+rsource P1 RFIN_BOARD 50
 
 .control
 set wr_singlescale
@@ -25,7 +16,7 @@ op
 let supply_ma = -i(vdd) * 1e3
 print supply_ma
 set supply_op_ma = $&supply_ma
-let supply_v = v(vdd)
+let supply_v = v(vdd_board)
 set supply_v = $&supply_v
 
 * the same bias from a settled start-up
@@ -45,7 +36,7 @@ foreach level -40 -36 -32
   alter @vlow[sin] = [ 0 $&emf 2.44e9 ]
   alter @vhigh[sin] = [ 0 $&emf 2.45e9 ]
   tran 5p 300n 99n
-  wrdata twotone{$level}.txt v(p1) v(out)
+  wrdata twotone{$level}.txt v(p1) v(out,vss)
   destroy
 end
 .endc

@@ -39,6 +39,7 @@ foreach {name x1 x2} $straps {
 foreach {name x1 y1 x2 y2} {
     GIN 1.0 70.0 11.0 80.0
     SRC 1.0 1.0 13.0 13.0
+    VSSRF 1.0 22.0 11.0 32.0
     DRN 189.0 70.0 199.0 80.0
     OUT 171.0 139.0 181.0 149.0
 } {
@@ -46,7 +47,7 @@ foreach {name x1 y1 x2 y2} {
     label $name c metal7
 }
 set order 1
-foreach name {VDD VSS GIN SRC DRN OUT} {
+foreach name {VDD VSS VSSRF GIN SRC DRN OUT} {
     port $name make $order
     incr order
 }

@@ -429,8 +429,12 @@ label_net FILTER metal3 10.0 [expr {$track_y(FILTER) - 0.1}] 12.0 [expr {$track_
 label_bus LOAD [expr {$out_x + 1.0}] $out_y b1
 label_bus G3 [expr {$out_x + 1.0}] $out_y g1
 
+# VSSRF landing for coil_ls's return, beside SRC; it taps no substrate
+rect metal7 0 21.0 12.0 33.0
+
 # ports
 label_net VDD metal7 193.0 145.0 199.0 149.0
+label_net VSSRF metal7 1.0 22.0 11.0 32.0
 label_net VSS metal7 2.0 145.0 6.0 149.0
 label_net IBC metal7 19.0 145.0 23.0 149.0
 label_net IBO metal7 110.5 145.0 114.5 149.0
@@ -439,7 +443,7 @@ label_net SRC metal7 1.0 1.0 13.0 13.0
 label_net DRN metal7 189.0 70.0 199.0 80.0
 label_net OUT metal7 171.0 139.0 181.0 149.0
 set order 1
-foreach name {VDD VSS IBC IBO GIN SRC DRN OUT} {
+foreach name {VDD VSS VSSRF IBC IBO GIN SRC DRN OUT} {
     port $name make $order
     incr order
 }

@@ -1,5 +1,5 @@
 * ensil_amp: reference and signal path
-.subckt ensil_amp VDD VSS GIN SRC DRN OUT
+.subckt ensil_amp VDD VSS VSSRF GIN SRC DRN OUT
 xiref VDD VSS IBC IBO ensil_iref
-xrf VDD VSS IBC IBO GIN SRC DRN OUT ensil_rf
+xrf VDD VSS VSSRF IBC IBO GIN SRC DRN OUT ensil_rf
 .ends ensil_amp

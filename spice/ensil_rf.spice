@@ -1,5 +1,5 @@
 * ensil_rf: bias, core and output stage
-.subckt ensil_rf VDD VSS IBC IBO GIN SRC DRN OUT
+.subckt ensil_rf VDD VSS VSSRF IBC IBO GIN SRC DRN OUT
 xbias VDD VSS IBC VG VC REPLICA STACK ensil_bias
 xcore VDD VSS GIN VG VC SRC DRN MID ensil_core
 xout VDD VSS DRN IBO OUT LOAD ensil_out

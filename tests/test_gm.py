@@ -4,6 +4,7 @@ import pytest
 
 import gm
 import rfmeas
+import spicerun
 
 HEADER = """.lib /kit/cornerMOSlv.lib mos_ss_mismatch
 .lib /kit/cornerMOShv.lib mos_ss_mismatch
@@ -18,11 +19,10 @@ HEADER = """.lib /kit/cornerMOSlv.lib mos_ss_mismatch
 .param rsh_tm1=0.021
 """
 
-RUN = """i(vsrc) = -2.5e-03
+RUN = """id_m1_ma = 2.5e+00
 v(xamp.xrf.mid) = 3.1e-01
 v(xamp.xrf.replica) = 2.9e-01
 gm = 3.2e-02
-id_tran             =  -2.45e-03
 """
 
 
@@ -35,48 +35,51 @@ def test_typical_header_takes_the_typical_corner():
 
 
 def test_parse_reads_every_figure():
-    found = gm.parse(RUN, 0, "corner")
+    found = gm.parse(RUN)
     assert found["gm"] == pytest.approx(0.032) and found["vds_replica"] == pytest.approx(0.29)
+    assert found["id_m1_ma"] == pytest.approx(2.5)
 
 
 def test_parse_fails_on_a_missing_figure():
     with pytest.raises(rfmeas.MeasureError):
-        gm.parse(RUN.replace("gm = 3.2e-02\n", ""), 0, "typical")
+        gm.parse(RUN.replace("gm = 3.2e-02\n", ""))
 
 
-def test_parse_fails_on_a_fallen_back_operating_point():
+def test_a_failed_run_fails(tmp_path):
     with pytest.raises(rfmeas.MeasureError):
-        gm.parse(RUN.replace("-2.45e-03", "-1.5e-03"), 0, "corner")
-
-
-def test_parse_fails_on_an_ngspice_error():
+        spicerun.check(RUN + "Error: M1 draws 2.5 mA at the operating point, not what the transient settles to\n", 0, "corner")
     with pytest.raises(rfmeas.MeasureError):
-        gm.parse(RUN + "Error: no such vector\n", 0, "corner")
-    with pytest.raises(rfmeas.MeasureError):
-        gm.parse(RUN, 1, "corner")
+        spicerun.check(RUN, 1, "corner")
+    spicerun.check(RUN, 0, "corner")
 
 
 def test_typical_header_draws_no_seed():
     assert "seed=" not in gm.typical_header(HEADER)
 
 
-def test_typical_run_is_shared_by_samples_of_one_netlist(tmp_path, monkeypatch):
+def test_every_run_is_made_afresh_in_the_run_folder(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(Path(__file__).resolve().parent.parent)
     runs = []
 
-    def simulate(folder, name, header, netlist):
-        runs.append(Path(netlist).read_text())
-        return {"gm": 0.03 + 0.001 * len(runs)}
+    def run(folder, name, deck):
+        runs.append((Path(folder), name, deck))
+        return RUN.replace("3.2e-02", "3.0e-02" if name == "typical" else "3.3e-02")
 
-    monkeypatch.setattr(gm, "simulate", simulate)
-    first, second, other = tmp_path / "a.spice", tmp_path / "b.spice", tmp_path / "c.spice"
-    first.write_text("* extracted\n")
-    second.write_text("* extracted\n")
-    other.write_text("* another layout\n")
-    cache = tmp_path / "cache"
-    one = gm.typical_run(tmp_path, HEADER, first, cache)
-    two = gm.typical_run(tmp_path, "* ff_cold sample 3\n" + HEADER.replace("seed=7", "seed=8").replace("mos_ss", "mos_ff"), second, cache)
-    three = gm.typical_run(tmp_path, HEADER, other, cache)
-    assert one == two and one["gm"] == pytest.approx(0.031)
-    assert three["gm"] == pytest.approx(0.032)
-    assert len(runs) == 2
+    monkeypatch.setattr(gm, "run", run)
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text("* extracted\n")
+    for sample in ("one", "two"):
+        folder = tmp_path / sample
+        folder.mkdir()
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        header = tmp_path / f"{sample}.lib"
+        header.write_text(HEADER)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+        assert gm.main() == 0
+        assert "gm_dev_pct = 10\n" in capsys.readouterr().out
+    assert [(folder.name, name) for folder, name, _ in runs] == [("one", "corner"), ("one", "typical"),
+                                                                ("two", "corner"), ("two", "typical")]
+    decks = {name: deck for _, name, deck in runs}
+    assert "bias_check.spice" in decks["corner"] and "bias_check.spice" not in decks["typical"]
+    assert "mos_tt" in decks["typical"] and "_mismatch" not in decks["typical"]

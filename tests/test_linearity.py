@@ -21,7 +21,7 @@ def time_points(stop=200.5e-9, step=5e-12, seed=1):
 
 def write_run(path, time, source, out):
     rows = "\n".join(f"{t:.12e} {s:.12e} {o:.12e}" for t, s, o in zip(time, source, out))
-    path.write_text("time v(p1) v(out)\n" + rows + "\n")
+    path.write_text("time v(p1) v(out,vss)\n" + rows + "\n")
     return path
 
 

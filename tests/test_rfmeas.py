@@ -22,7 +22,8 @@ def ac_file(path, frequencies, impedances, output):
     for frequency, impedance, out in zip(frequencies, impedances, output):
         port = 2 * impedance / (impedance + 50)
         rows.append([frequency, 2, 0, port.real, port.imag, out.real, out.imag])
-    return write(path, ["frequency", "v(p1)", "v(p1)", "v(rfin)", "v(rfin)", "v(out)", "v(out)"], rows)
+    names = [rfmeas.SOURCE, rfmeas.PORT, rfmeas.OUTPUT]
+    return write(path, ["frequency"] + [name for name in names for _ in range(2)], rows)
 
 
 def test_gain_is_against_the_available_voltage(tmp_path):
@@ -100,7 +101,7 @@ def test_tone_amplitude_with_offset_and_odd_window():
 def test_tone_gain(tmp_path):
     time = np.linspace(4.98e-6, 5.0e-6, 1000)
     values = 0.1 * np.cos(2 * math.pi * 2.44e9 * time)
-    path = write(tmp_path / "tone.txt", ["time", "v(out)"], np.column_stack([time, values]))
+    path = write(tmp_path / "tone.txt", ["time", rfmeas.OUTPUT], np.column_stack([time, values]))
     assert rfmeas.tone_figures(path, 0.01)["gain_db"] == pytest.approx(20, abs=1e-6)
 
 

@@ -15,7 +15,7 @@ from spiral.grover import strip_gmd
 from spiral.placement import Placed, load_placement
 
 NAME = "ensil_coils"
-PORTS = ("RFIN", "GIN", "SRC", "VSS", "VDD", "DRN")
+PORTS = ("RFIN", "GIN", "SRC", "VSSRF", "VSS", "VDD", "DRN")
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "coils"
@@ -210,16 +210,17 @@ def test_subcircuit_text(built):
 
 
 def test_ngspice_matches_the_coupled_model(built, coupled, tmp_path):
-    # five 50 ohm ports to VSS: ngspice must reproduce the nodal admittance computed here,
+    # six 50 ohm ports to VSS: ngspice must reproduce the nodal admittance computed here,
     # which checks the sign and the dot of every K element, and S must not show gain
     out, _ = built
     tt = stack.CORNERS["tt"]
     ports = [p for p in PORTS if p != "VSS"]
     sources = "\n".join(f"v{k + 1} {p} 0 dc 0 ac 1 portnum {k + 1} z0 50" for k, p in enumerate(ports))
-    columns = " ".join(f"s_{i}_{j}" for i in range(1, 6) for j in range(1, 6))
+    count = len(ports)
+    columns = " ".join(f"s_{i}_{j}" for i in range(1, count + 1) for j in range(1, count + 1))
     sweeps = "\n".join(f"sp lin 1 {f:g} {f:g}\nwrdata sp{k}.txt {columns}"
                        for k, f in enumerate(CHECK_FREQUENCIES))
-    deck = f"""{NAME} five-port check
+    deck = f"""{NAME} six-port check
 .param rsh_tm2={tt['rsh_tm2']} rsh_tm1={tt['rsh_tm1']}
 .include {out / NAME}.spice
 {sources}
@@ -235,9 +236,9 @@ set wr_singlescale
     for k, f in enumerate(CHECK_FREQUENCIES):
         row = np.loadtxt(tmp_path / f"sp{k}.txt", ndmin=2)[0]
         assert row[0] == pytest.approx(f)
-        s = (row[1::2] + 1j * row[2::2]).reshape(5, 5)
+        s = (row[1::2] + 1j * row[2::2]).reshape(count, count)
         assert np.linalg.svd(s, compute_uv=False).max() <= 1 + 1e-9
-        y = np.linalg.solve(np.eye(5) + s, np.eye(5) - s) / 50
+        y = np.linalg.solve(np.eye(count) + s, np.eye(count) - s) / 50
         assert np.abs(y - computed[k]).max() <= 1e-4 * np.abs(computed[k]).max()
 
 
@@ -280,7 +281,7 @@ def test_placement_file_loads():
     placement = load_placement(PLACEMENT)
     assert list(placement.coils) == ["coil_lg", "coil_ls", "coil_ld"]
     assert [(p.p1, p.p2) for p in placement.coils.values()] == [
-        ("RFIN", "GIN"), ("SRC", "VSS"), ("VDD", "DRN")]
+        ("RFIN", "GIN"), ("SRC", "VSSRF"), ("VDD", "DRN")]
 
 
 def test_placement_names_the_subcircuit():

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from linearity import available_dbm, db, read_run, tone_amplitudes, twotone_levels  # noqa: E402
-from rfmeas import MeasureError, edwards_sinsky_mu, noise_figure_db, read_table, s11_from  # noqa: E402
+from rfmeas import OUTPUT, PORT, SOURCE, MeasureError, edwards_sinsky_mu, noise_figure_db, read_table, s11_from  # noqa: E402
 
 TYPICAL = "tt"
 
@@ -364,10 +364,10 @@ def band(axis):
 def plot_ac(run, path):
     figure, (gain_axis, match_axis) = new_figure()
     for corner in run.corners:
-        data = table(run, "ac", corner, "ac.txt", ["v(p1)", "v(rfin)", "v(out)"])
+        data = table(run, "ac", corner, "ac.txt", [SOURCE, PORT, OUTPUT])
         frequency = data["scale"] / 1e9
-        gain = 20 * np.log10(np.abs(data["v(out)"] / (data["v(p1)"] / 2)))
-        match = 20 * np.log10(np.abs(s11_from(data["v(p1)"], data["v(rfin)"])))
+        gain = 20 * np.log10(np.abs(data[OUTPUT] / (data[SOURCE] / 2)))
+        match = 20 * np.log10(np.abs(s11_from(data[SOURCE], data[PORT])))
         gain_axis.plot(frequency, gain, label=corner, **style(corner))
         match_axis.plot(frequency, match, label=corner, **style(corner))
     for axis, label in ((gain_axis, "gain (dB)"), (match_axis, "S11 (dB)")):
