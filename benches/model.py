@@ -33,7 +33,8 @@ CHARACTERISE = """
 * ensil_rf through its ports, fed by ensil_iref, each supply and bias line probed
 vdd VDD 0 dc {vdd}
 vsupi VDD VDDI 0
-vsupr VDD VDDR 0
+vsupr VDD VDDA 0
+vripple VDDR VDDA dc 0 ac 0
 xiref VDDI 0 IBC IBO ensil_iref
 vibc IBC IBCR 0
 vibo IBO IBOR 0
@@ -128,6 +129,7 @@ SWEEP_COMPRESSION = tuple(range(-36, -2, 2))
 def characterise_deck(header, netlist, vdd):
     ac = "\n".join(AC_DRIVE.format(port=f"v{name}", name=name, currents=PORT_CURRENTS)
                    for name in ("gin", "src", "drn", "out"))
+    ac += "\n" + AC_DRIVE.format(port="vripple", name="vdd", currents="i(vsupr)")
     period = 1 / TONE
     step = f"{period / STEPS_PER_PERIOD:.6g}"
     stop = f"{PERIODS * period:.6g}"
@@ -166,6 +168,12 @@ def port_admittances(folder):
         for row, name in enumerate(names):
             measured[:, row, column] = -table[name]
     return frequencies, measured
+
+
+def supply_admittance(folder):
+    """Admittance into ensil_rf's VDD with every other port held, from the ripple source's run."""
+    table = read_table(folder / "y_vdd.txt", ["i(vsupr)"])
+    return table["scale"], table["i(vsupr)"]
 
 
 def harmonics(path, drive, port):
@@ -242,6 +250,7 @@ def characterise(folder, header, netlist, vdd):
     frequencies, measured = port_admittances(folder)
     linear, error = modelfit.fit_linear(frequencies, measured)
     parameters.update(linear)
+    parameters.update(modelfit.fit_supply(parameters, *supply_admittance(folder)))
 
     drives = {"gin": [], "drn": []}
     for amplitude in GIN_DRIVES:
@@ -290,7 +299,8 @@ def main(argv=None):
         return 1
 
     print(f"fit_error_pct = {100 * error:.4g}")
-    for name in ("gm1", "gm3", "gm1_2", "gm1_3", "gm3_2", "gm3_3", "c_in", "c_gs", "c_tank", "g_tank", "c_c", "c_o"):
+    for name in ("gm1", "gm3", "gm1_2", "gm1_3", "gm3_2", "gm3_3", "c_in", "c_gs", "c_tank", "g_tank", "c_c", "c_o",
+                 "c_dd", "c_dr", "r_dr", "g_dd"):
         print(f"{name} = {parameters[name]:.5g}")
     print(f"m1_fifth_share_pct = {first['fifth_share_pct']:.4g}")
     print(f"m3_fifth_share_pct = {second['fifth_share_pct']:.4g}")

@@ -115,6 +115,53 @@ def node_voltages(parameters, frequency, driven, held, injected=None, load=None)
     return voltages, currents
 
 
+# VDD's own branches to VSS: the decoupling, plain and damped, and a conductance
+SUPPLY = [("c_dd", "c"), ("c_dr", "c"), ("r_dr", "r"), ("g_dd", "g")]
+
+
+def supply_branches(parameters, frequencies):
+    p = parameters
+    s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
+    return s * p["c_dd"] + s * p["c_dr"] / (1 + s * p["c_dr"] * p["r_dr"]) + p["g_dd"]
+
+
+def supply_through_ports(parameters, frequencies):
+    """What the tank and the output load add to VDD's admittance with every port held: VDD driven at
+    1 V pushes g_ld into ld and the tank's current into the held DRN."""
+    found = []
+    for frequency in np.atleast_1d(frequencies):
+        voltages, _ = node_voltages(parameters, frequency, {}, PORTS, injected={"ld": parameters["g_ld"]})
+        s = 2j * math.pi * frequency
+        found.append(s * parameters["c_tank"] + parameters["g_tank"] + parameters["g_ld"] * (1 - voltages["ld"]))
+    return np.array(found)
+
+
+def fit_supply(parameters, frequencies, measured, starts=8, seed=1):
+    """The decoupling's branches, fitted to the admittance into VDD (current into the cell for 1 V
+    of ripple) less what the fitted tank and output load already carry."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    measured = np.asarray(measured, dtype=complex)
+    if measured.shape != frequencies.shape or len(frequencies) < 8 or not np.all(np.isfinite(measured)):
+        raise FitError("the supply admittance is not finite, too short, or not one value a frequency")
+    own = measured - supply_through_ports(parameters, frequencies)
+    scale = 1 / np.maximum(np.abs(measured), 1e-12)
+    names = [name for name, _ in SUPPLY]
+    low = np.log([BOUNDS[kind][0] for _, kind in SUPPLY])
+    high = np.log([BOUNDS[kind][1] for _, kind in SUPPLY])
+
+    def residual(values):
+        error = (supply_branches(dict(zip(names, np.exp(values))), frequencies) - own) * scale
+        return np.concatenate([error.real, error.imag])
+
+    rng = np.random.default_rng(seed)
+    best = None
+    for _ in range(starts):
+        done = least_squares(residual, rng.uniform(low, high), bounds=(low, high), method="trf", max_nfev=400)
+        if best is None or done.cost < best.cost:
+            best = done
+    return dict(zip(names, np.exp(best.x)))
+
+
 def weights(frequencies, measured):
     """Each entry's error is taken relative to the largest entry of its row, at every frequency.
     The band around 2.44 GHz counts four times, and below 100 MHz, where only the bias feeds act,

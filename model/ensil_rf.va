@@ -3,7 +3,7 @@
 module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
     inout VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT;
     electrical VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT;
-    electrical vg, flt, mid, g3, ld;
+    electrical vg, flt, mid, g3, ld, damped;
 
     // operating point
     parameter real id1 = 2.6e-3 from [0:inf);
@@ -51,6 +51,12 @@ module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
     parameter real g_ld = 7.3e-3 from (0:inf);
     parameter real c_ld = 0 from [0:inf);
     parameter real c_o = 1.8e-12 from (0:inf);
+
+    // supply decoupling, plain and through its damping resistance
+    parameter real c_dd = 0 from [0:inf);
+    parameter real c_dr = 0 from [0:inf);
+    parameter real r_dr = 4 from (0:inf);
+    parameter real g_dd = 0 from [0:inf);
 
     real v1, v3, i1, i3;
 
@@ -110,5 +116,10 @@ module ensil_rf_va(VDD, VSS, IBC, IBO, GIN, SRC, DRN, OUT);
         I(ld, VSS) <+ i3 + c_ld * ddt(V(ld, VSS));
         I(VDD, ld) <+ g_ld * V(VDD, ld);
         I(ld, OUT) <+ c_o * ddt(V(ld, OUT));
+
+        // decoupling
+        I(VDD, VSS) <+ c_dd * ddt(V(VDD, VSS)) + g_dd * V(VDD, VSS);
+        I(VDD, damped) <+ V(VDD, damped) / r_dr;
+        I(damped, VSS) <+ c_dr * ddt(V(damped, VSS));
     end
 endmodule

@@ -53,6 +53,33 @@ def test_y_parameters_of_the_wrong_shape_or_not_finite_fail():
         modelfit.fit_linear(FREQUENCIES, measured)
 
 
+SUPPLY = {"c_dd": 50e-12, "c_dr": 60e-12, "r_dr": 4.0, "g_dd": 2e-5}
+
+
+def test_a_known_decoupling_is_recovered_at_vdd():
+    measured = modelfit.supply_branches(SUPPLY, FREQUENCIES) + modelfit.supply_through_ports(KNOWN, FREQUENCIES)
+    found = modelfit.fit_supply(KNOWN, FREQUENCIES, measured)
+    for name in ("c_dd", "c_dr", "r_dr"):
+        assert found[name] == pytest.approx(SUPPLY[name], rel=0.02)
+
+
+def test_the_tank_alone_leaves_no_decoupling():
+    # the tank and output load's own share at VDD must not be read as decoupling
+    measured = modelfit.supply_through_ports(KNOWN, FREQUENCIES) + modelfit.supply_branches(
+        {"c_dd": 1e-12, "c_dr": 0, "r_dr": 4.0, "g_dd": 0}, FREQUENCIES)
+    found = modelfit.fit_supply(KNOWN, FREQUENCIES, measured)
+    assert found["c_dd"] + found["c_dr"] == pytest.approx(1e-12, rel=0.05)
+
+
+def test_a_supply_admittance_that_is_not_finite_fails():
+    measured = modelfit.supply_branches(SUPPLY, FREQUENCIES)
+    measured[4] = np.nan
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_supply(KNOWN, FREQUENCIES, measured)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_supply(KNOWN, FREQUENCIES[:-1], modelfit.supply_branches(SUPPLY, FREQUENCIES))
+
+
 def test_tone_phasors_of_a_known_signal():
     tone = 2.44e9
     time = np.linspace(0, 7 / tone, 7 * 64 + 1)
