@@ -64,7 +64,8 @@ let mpr = abs(@n.xp_mpr.nsg13_lv_pmos[ids])
 let mpo = abs(@n.xp_mpo.nsg13_lv_pmos[ids])
 
 * groups, mA
-let iref_vss_mna_ma = 16 * mna * 1e3
+let iref_vss_mna_row0_ma = 8 * mna * 1e3
+let iref_vss_mna_row1_ma = 8 * mna * 1e3
 let iref_vss_rb_ma = (64 * mnb + 16 * mnr) * 1e3
 let rf_vss_output_ma = (10 * m3 + md) * 1e3
 let rf_vss_bias_ma = (16 * mr1 + ms) * 1e3
@@ -89,7 +90,7 @@ let rf_vss_ma = i(vss_rf) * 1e3
 let ibc_ma = i(vibc) * 1e3
 let ibo_ma = i(vibo) * 1e3
 
-print iref_vss_mna_ma iref_vss_rb_ma rf_vss_output_ma rf_vss_bias_ma rf_vdd_rl_ma
+print iref_vss_mna_row0_ma iref_vss_mna_row1_ma iref_vss_rb_ma rf_vss_output_ma rf_vss_bias_ma rf_vdd_rl_ma
 print iref_vdd_row0_ma iref_vdd_row1_ma iref_vdd_row2_ma iref_vdd_row3_ma iref_vdd_row4_ma
 print iref_vdd_row5_ma iref_vdd_row6_ma iref_vdd_row7_ma iref_vdd_row8_ma iref_vdd_row9_ma
 print iref_vdd_ma iref_vss_ma rf_vss_ma ibc_ma ibo_ma
