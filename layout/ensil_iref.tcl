@@ -65,6 +65,22 @@ for {set r 0} {$r < 2} {incr r} {
     }
 }
 
+# VSS straps
+#
+# A metal3 line over each row's tie strip takes MNA's sources up from the tie end of their
+# stripes, so that the strips only tie. The lower line runs on to RB's foot and carries 0.71 mA
+# at ff_hot into the VSS pad, the upper one 0.44 mA through a metal4 strap beside the ring; at
+# 1 um each carries 2 mA at the kit's limit.
+foreach r {0 1} {
+    sources_up $pair_x $row_y($r) $pair_pattern a
+}
+set vss_lower [expr {$row_y(0) + $tie_below}]
+set vss_upper [expr {$row_y(1) + $tie_below}]
+rect metal3 1.0 [expr {$vss_lower - 0.5}] 165.33 [expr {$vss_lower + 0.5}]
+rect metal3 1.0 [expr {$vss_upper - 0.5}] $pair_right [expr {$vss_upper + 0.5}]
+rect metal4 1.0 0 3.0 [expr {$vss_upper + 0.5}]
+stack 3 4 1.0 [expr {$vss_upper - 0.5}] 3.0 [expr {$vss_upper + 0.5}]
+
 # RB between dummy bars
 set bar_y 2.0
 set bar_top [expr {$bar_y + 20.67}]
@@ -79,6 +95,10 @@ rect metal1 146.6 2.045 146.9 [expr {$bar_top + 0.145}]
 rect metal1 146.6 [expr {$bar_top - 0.145}] 148.1 [expr {$bar_top + 0.145}]
 rect metal1 175.2 0.6 175.5 [expr {$bar_top + 0.145}]
 rect metal1 174.7 [expr {$bar_top - 0.145}] 175.5 [expr {$bar_top + 0.145}]
+
+# RB's foot up to the lower VSS line, through its head's metal2
+rect metal3 157.47 2.005 165.33 $vss_lower
+rect via2 157.6 2.005 165.2 2.375
 
 # WIDE_SOURCE: both rows' source buses up to RB's top head
 set ws_top [expr {$bar_top + 0.3}]

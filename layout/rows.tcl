@@ -176,3 +176,20 @@ proc label_bus {name x y0 slot_name} {
     set yc [slot_y $y0 $slot_name]
     label_net $name [lindex [dict get $slot $slot_name] 2] $x [expr {$yc - 0.1}] [expr {$x + 1.0}] [expr {$yc + 0.1}]
 }
+
+# via2 over the tie end of every source stripe of one kind of group, so that a metal3 line over
+# the tie strip carries the group's current and the strip only ties
+proc sources_up {x y pattern kind {fingers 4}} {
+    global pitch tie_below
+    set yb [expr {$y + $tie_below}]
+    set column 0
+    foreach each [split $pattern ""] {
+        if {$each eq $kind} {
+            set x0 [expr {$x + $pitch * $column + 0.51 * (4 - $fingers) / 2}]
+            for {set k 1} {$k <= $fingers} {incr k 2} {
+                via via2 metal2 metal3 [expr {$x0 + 0.15 + 0.51 * $k}] $yb
+            }
+        }
+        incr column
+    }
+}
