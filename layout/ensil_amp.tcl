@@ -16,10 +16,11 @@ proc place {cell x y} {
     getcell $cell
 }
 
-# ensil_rf below, the reference above it
-set rf_top 150.0
-set iref_y 170.0
+# ensil_rf below, the reference 20 um above its top edge, which follows ensil_rf's bounding box
 place ensil_rf 0 0
+units microns
+set rf_top [lindex [box values] 3]
+set iref_y [expr {$rf_top + 20.0}]
 place ensil_iref 0 $iref_y
 
 # TopMetal2 straps from each top-edge pad of ensil_rf to the pad above it
