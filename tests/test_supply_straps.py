@@ -1,0 +1,310 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import supply_straps  # noqa: E402
+
+TOOL = ROOT / "tools" / "supply_straps.py"
+
+METAL1, METAL2, VIA1 = 8, 10, 19
+ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
+
+
+class Sketch:
+    """A cell drawn from boxes in um, written to GDS."""
+
+    def __init__(self, name="strap"):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.name = name
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    def metal(self, number, x1, y1, x2, y2):
+        self.box((number, 0), x1, y1, x2, y2)
+
+    def pin(self, number, net, x1, y1, x2, y2):
+        self.box((number, 0), x1, y1, x2, y2)
+        self.box((number, 2), x1, y1, x2, y2)
+        self.cell.shapes(self.layout.layer(number, 25)).insert(db.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
+
+    def contact(self, x, y):
+        self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+    def nmos_terminal(self, x, y):
+        """N+ diffusion with one contact under Metal1, as a MOS source or drain."""
+        self.box(ACTIV, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        self.contact(x, y)
+        self.metal(METAL1, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+    def write(self, folder):
+        path = folder / f"{self.name}.gds"
+        self.layout.write(str(path))
+        return path
+
+
+def group_table(folder, groups, cell="strap"):
+    lines = [f"[{cell}]"]
+    for name, net, box, current in groups:
+        lines += [f"[[{cell}.group]]", f'name = "{name}"', f'net = "{net}"',
+                  f"box = [{', '.join(str(v) for v in box)}]", f"current_ma = {current}",
+                  'run = "typed in for the test"']
+    path = folder / "groups.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def checks_of(sketch, folder, groups):
+    return {check.group: check for check in
+            supply_straps.measure(sketch.write(folder), sketch.name, group_table(folder, groups))}
+
+
+# known answers, at the kit's own limits (Metal1 1 mA/um, Metal2 2 mA/um, 0.4 mA a Via1 cut)
+
+def test_kit_limits_read_from_the_tech_lef():
+    limits = supply_straps.read_limits(supply_straps.default_lef())
+    assert limits["Metal1"] == pytest.approx(1.0)
+    assert limits["Metal2"] == pytest.approx(2.0)
+    assert limits["TopMetal2"] == pytest.approx(16.0)
+    assert limits["Via1"] * 0.19 ** 2 == pytest.approx(0.4)
+    assert limits["TopVia2"] * 0.9 ** 2 == pytest.approx(10.0)
+
+
+def strap_with_neck(neck_low, neck_high, length=2.0):
+    sketch = Sketch()
+    sketch.pin(METAL1, "VSS", 0, 0, 1, 1)
+    sketch.metal(METAL1, 0, 0, 9, 1)
+    sketch.metal(METAL1, 9, neck_low, 9 + length, neck_high)
+    sketch.metal(METAL1, 9 + length, 0, 20, 1)
+    sketch.nmos_terminal(19, 0.5)
+    return sketch
+
+
+@pytest.mark.parametrize("neck_low, neck_high, length", [
+    (0.25, 0.75, 2.0), (0.375, 0.625, 2.0), (0.135, 0.64, 2.0), (0.25, 0.75, 0.05)])
+def test_neck_sets_the_cut(tmp_path, neck_low, neck_high, length):
+    checks = checks_of(strap_with_neck(neck_low, neck_high, length), tmp_path,
+                       [("end", "VSS", [17, -1, 21, 2], 0.2)])
+    assert checks["end"].cut_ma == pytest.approx(neck_high - neck_low, rel=1e-3)
+    assert checks["end"].layer == "Metal1"
+
+
+def test_halved_neck_misses(tmp_path):
+    wide = checks_of(strap_with_neck(0.25, 0.75), tmp_path, [("end", "VSS", [17, -1, 21, 2], 0.2)])["end"]
+    narrow = checks_of(strap_with_neck(0.375, 0.625), tmp_path, [("end", "VSS", [17, -1, 21, 2], 0.2)])["end"]
+    assert wide.holds and wide.ratio == pytest.approx(2.5, rel=1e-3)
+    assert not narrow.holds and narrow.ratio == pytest.approx(1.25, rel=1e-3)
+
+
+def through_vias(tmp_path, count):
+    sketch = Sketch()
+    sketch.pin(METAL2, "VDD", 0, 0, 2, 2)
+    sketch.metal(METAL2, 0, 0, 12, 2)
+    sketch.metal(METAL1, 9, 0, 20, 2)
+    for k in range(count):
+        x = 10.0 + 0.5 * k
+        sketch.box((VIA1, 0), x - 0.095, 0.905, x + 0.095, 1.095)
+    sketch.nmos_terminal(19, 1.0)
+    return checks_of(sketch, tmp_path, [("end", "VDD", [17, -1, 21, 3], 0.1)])["end"]
+
+
+def test_single_via_gives_the_via_limit(tmp_path):
+    one = through_vias(tmp_path, 1)
+    assert one.cut_ma == pytest.approx(0.4, rel=1e-3)
+    assert one.layer == "Via1"
+    assert through_vias(tmp_path, 2).cut_ma == pytest.approx(0.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("well", [False, True], ids=["substrate_tie", "well_tie"])
+def test_group_behind_a_tie_strip_counts_the_strip(tmp_path, well):
+    # The wide strap lies over the first 5 um of the tie, so a tie taken for a device would be
+    # reached through 2 um of metal, not through the strip.
+    sketch = Sketch()
+    net = "VDD" if well else "VSS"
+    sketch.pin(METAL1, net, 0, 0, 2, 2)
+    sketch.metal(METAL1, 0, 0, 10, 2)
+    sketch.metal(METAL1, 5, 0.85, 30, 1.15)
+    sketch.box(ACTIV, 5, 0.85, 30, 1.15)
+    if well:
+        sketch.box(NWELL, -1, -1, 34, 3)
+    else:
+        sketch.box(PSD, 4.9, 0.75, 30.1, 1.25)
+    for k in range(48):
+        sketch.contact(5.5 + 0.5 * k, 1.0)
+    sketch.metal(METAL1, 30, 0, 32, 2)
+    sketch.box(ACTIV, 30.5, 0.5, 31.5, 1.5)
+    if well:
+        sketch.box(PSD, 30.4, 0.4, 31.6, 1.6)
+    sketch.contact(31, 1.0)
+    check = checks_of(sketch, tmp_path, [("behind", net, [-1, -1, 33, 3], 0.1)])["behind"]
+    assert check.cut_ma == pytest.approx(0.3, rel=1e-3)
+    assert check.layer == "Metal1"
+
+
+def two_branches(trunk):
+    sketch = Sketch()
+    sketch.pin(METAL1, "VSS", 0, 0, 1, 2)
+    sketch.metal(METAL1, 0, 0, 1, 2)
+    sketch.metal(METAL1, 1, 1 - trunk / 2, 10, 1 + trunk / 2)
+    sketch.metal(METAL1, 10, -5, 11, 7)
+    sketch.metal(METAL1, 11, 5.5, 20, 6)
+    sketch.metal(METAL1, 11, -4, 20, -3.5)
+    sketch.nmos_terminal(19, 5.75)
+    sketch.nmos_terminal(19, -3.75)
+    return sketch
+
+
+@pytest.mark.parametrize("trunk, together", [(0.6, False), (1.0, True)])
+def test_groups_together_share_the_trunk(tmp_path, trunk, together):
+    groups = [("upper", "VSS", [17, 4, 21, 7], 0.2), ("lower", "VSS", [17, -5, 21, -2], 0.2)]
+    checks = checks_of(two_branches(trunk), tmp_path, groups)
+    assert checks["upper"].cut_ma == pytest.approx(0.5, rel=1e-3) and checks["upper"].holds
+    assert checks["lower"].cut_ma == pytest.approx(0.5, rel=1e-3) and checks["lower"].holds
+    assert checks["all groups"].cut_ma == pytest.approx(min(trunk, 0.8), rel=1e-3)
+    assert checks["all groups"].holds == together
+
+
+@pytest.mark.parametrize("metal2, metal1, cut, layer", [(0.4, 1.0, 0.8, "Metal2"), (1.0, 0.5, 0.5, "Metal1")])
+def test_narrowest_layer_in_both_orders(tmp_path, metal2, metal1, cut, layer):
+    sketch = Sketch()
+    sketch.pin(METAL2, "VDD", 0, 0, 1, 1)
+    sketch.metal(METAL2, 0, 0, 1, 1)
+    sketch.metal(METAL2, 1, 0.5 - metal2 / 2, 10, 0.5 + metal2 / 2)
+    sketch.metal(METAL2, 10, -2, 13, 3)
+    sketch.metal(METAL1, 10, -2, 13, 3)
+    for i in range(6):
+        for j in range(10):
+            sketch.box((VIA1, 0), 10.2 + 0.41 * i, -1.8 + 0.41 * j, 10.39 + 0.41 * i, -1.61 + 0.41 * j)
+    sketch.metal(METAL1, 13, 0.5 - metal1 / 2, 20, 0.5 + metal1 / 2)
+    sketch.nmos_terminal(19.5, 0.5)
+    check = checks_of(sketch, tmp_path, [("end", "VDD", [18, -1, 21, 2], 0.1)])["end"]
+    assert check.cut_ma == pytest.approx(cut, rel=1e-3)
+    assert check.layer == layer
+
+
+def test_box_without_a_device_contact_misses(tmp_path):
+    check = checks_of(strap_with_neck(0.25, 0.75), tmp_path, [("nowhere", "VSS", [30, 30, 31, 31], 0.1)])["nowhere"]
+    assert check.cut_ma == 0 and not check.holds
+
+
+# inputs that must fail
+
+def run_tool(*arguments):
+    return subprocess.run([sys.executable, str(TOOL), *map(str, arguments)], capture_output=True, text=True)
+
+
+def test_miss_is_printed_and_fails(tmp_path):
+    gds = strap_with_neck(0.375, 0.625).write(tmp_path)
+    run = run_tool(gds, "strap", "--groups", group_table(tmp_path, [("end", "VSS", [17, -1, 21, 2], 0.2)]))
+    assert run.returncode == 1
+    assert "end" in run.stdout and "MISS" in run.stdout
+    assert "supply checks miss twice their current" in run.stdout
+
+
+def test_pass_is_printed(tmp_path):
+    gds = strap_with_neck(0.25, 0.75).write(tmp_path)
+    run = run_tool(gds, "strap", "--groups", group_table(tmp_path, [("end", "VSS", [17, -1, 21, 2], 0.2)]))
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "every supply check carries twice its current" in run.stdout
+
+
+def test_missing_gds_fails(tmp_path):
+    table = group_table(tmp_path, [("end", "VSS", [0, 0, 1, 1], 0.1)])
+    run = run_tool(tmp_path / "absent.gds", "strap", "--groups", table)
+    assert run.returncode == 2 and "no such file" in run.stderr
+
+
+def test_missing_cell_fails(tmp_path):
+    gds = strap_with_neck(0.25, 0.75).write(tmp_path)
+    run = run_tool(gds, "other", "--groups", group_table(tmp_path, [("end", "VSS", [0, 0, 1, 1], 0.1)], cell="other"))
+    assert run.returncode == 2 and "no cell other" in run.stderr
+
+
+def test_missing_pin_label_fails(tmp_path):
+    gds = strap_with_neck(0.25, 0.75).write(tmp_path)
+    run = run_tool(gds, "strap", "--groups", group_table(tmp_path, [("end", "VDD", [17, -1, 21, 2], 0.2)]))
+    assert run.returncode == 2 and "no pin label VDD" in run.stderr
+
+
+def test_label_without_pin_shape_fails(tmp_path):
+    sketch = strap_with_neck(0.25, 0.75)
+    sketch.cell.shapes(sketch.layout.layer(METAL1, 2)).clear()
+    run = run_tool(sketch.write(tmp_path), "strap", "--groups",
+                   group_table(tmp_path, [("end", "VSS", [17, -1, 21, 2], 0.2)]))
+    assert run.returncode == 2 and "no Metal1 pin shape" in run.stderr
+
+
+GOOD_GROUP = '[[strap.group]]\nname = "end"\nnet = "VSS"\nbox = [17, -1, 21, 2]\ncurrent_ma = 0.2\nrun = "typed"\n'
+
+
+@pytest.mark.parametrize("text", [
+    "[strap\n" + GOOD_GROUP,
+    "[strap]\n" + GOOD_GROUP.replace("current_ma = 0.2", "current_ma = -0.2"),
+    "[strap]\n" + GOOD_GROUP.replace("current_ma = 0.2", 'current_ma = "0.2"'),
+    "[strap]\n" + GOOD_GROUP.replace("box = [17, -1, 21, 2]", "box = [21, -1, 17, 2]"),
+    "[strap]\n" + GOOD_GROUP.replace("box = [17, -1, 21, 2]", "box = [17, -1, 21]"),
+    "[strap]\n" + GOOD_GROUP.replace('run = "typed"\n', ""),
+    "[strap]\n" + GOOD_GROUP + "wdith = 3\n",
+    "[strap]\nparts = [\"nothing\"]\n" + GOOD_GROUP,
+    "[strap]\n",
+], ids=["syntax", "negative", "string", "empty_box", "short_box", "no_run", "unknown_key", "unknown_part", "no_group"])
+def test_garbled_group_table_fails(tmp_path, text):
+    gds = strap_with_neck(0.25, 0.75).write(tmp_path)
+    table = tmp_path / "groups.toml"
+    table.write_text(text)
+    run = run_tool(gds, "strap", "--groups", table)
+    assert run.returncode == 2, run.stdout
+    assert run.stderr.startswith("supply_straps: error:")
+
+
+def test_lef_without_a_limit_fails(tmp_path):
+    text = supply_straps.default_lef().read_text()
+    start = text.index("LAYER Metal3")
+    cut = text.index("DCCURRENTDENSITY", start)
+    lef = tmp_path / "tech.lef"
+    lef.write_text(text[:cut] + text[text.index("\n", cut) + 1:])
+    with pytest.raises(supply_straps.StrapError, match="Metal3"):
+        supply_straps.read_limits(lef)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(supply_straps.StrapError, match="PDK_ROOT"):
+        supply_straps.default_lef()
+
+
+# the drawn cells; a missing GDS raises, so it fails
+
+def drawn(cell, only=None):
+    return supply_straps.measure(ROOT / f"build/gds/{cell}.gds", cell, only=only)
+
+
+def misses(checks):
+    return [line for line, check in zip(supply_straps.report(checks), checks) if not check.holds]
+
+
+def test_ensil_iref_holds_every_group():
+    assert misses(drawn("ensil_iref")) == []
+
+
+@pytest.mark.xfail(strict=True, reason="the supply straps of ensil_rf are not drawn yet: its VSS reaches "
+                                       "the output stage and the replica only through 0.3 um tie strips")
+def test_ensil_rf_holds_every_group():
+    assert misses(drawn("ensil_rf")) == []
+
+
+@pytest.mark.xfail(strict=True, reason="the supply straps of ensil_rf are not drawn yet, and ensil_amp "
+                                       "reaches ensil_rf's groups through them")
+def test_ensil_amp_holds_every_group():
+    assert misses(drawn("ensil_amp")) == []
+
+
+def test_ensil_amp_feeds_the_reference():
+    assert misses(drawn("ensil_amp", only="ensil_iref.")) == []
