@@ -1,6 +1,6 @@
 # Layout of ensil_iref
 
-ensil_iref is drawn as one cell of 200 by 148.43 um with its lower left corner at (0, 0) and its four ports on TopMetal2 along the bottom edge, so that ensil_amp can place it at (0, 170) above ensil_rf and join the ports with straight TopMetal2 straps. layout/ensil_iref.tcl places the kit's generators (sg13_lv_nmos, sg13_lv_pmos, rppd, subconn_draw) and joins them with plain wires, and `make layout` runs it through layout/magic.sh into build/gds/ensil_iref.gds. `make layout-png` draws doc/ensil_iref_layout.png. LVS compares the cell with build/xschem/ensil_iref.spice, and signoff/ensil_iref.toml holds its checks and the start-up row on the extracted cell. The schematic is drawn as it stands, with no unit split or other change.
+ensil_iref is drawn as one cell of 200 by 148.43 um with its lower left corner at (0, 0) and its four ports on TopMetal2 along the bottom edge, so that ensil_amp can place it 20 um above ensil_rf's top edge and join the ports with straight TopMetal2 straps. layout/ensil_iref.tcl places the kit's generators (sg13_lv_nmos, sg13_lv_pmos, rppd, subconn_draw) and joins them with plain wires, and `make layout` runs it through layout/magic.sh into build/gds/ensil_iref.gds. `make layout-png` draws doc/ensil_iref_layout.png. LVS compares the cell with build/xschem/ensil_iref.spice, and signoff/ensil_iref.toml holds its checks and the start-up row on the extracted cell. The schematic is drawn as it stands, with no unit split or other change.
 
 ![ensil_iref](../ensil_iref_layout.png)
 
@@ -8,7 +8,8 @@ ensil_iref is drawn as one cell of 200 by 148.43 um with its lower left corner a
 
 | Region (um) | Contents |
 |---|---|
-| x 0 to 7, y 0 to 6 | VSS pad, a Metal1 to TopMetal2 stack joined to the substrate ring |
+| x 0 to 7, y 0 to 6 | VSS pad, a Metal1 to TopMetal2 stack joined to the substrate ring and to the two VSS lines |
+| x 1 to 165.3, y 2.9 to 3.9 and x 1 to 143.6, y 11.1 to 12.1 | VSS lines (Metal3) over the lower tie strips of the two pair rows, the upper one fed through a Metal4 strap at x 1 to 3 |
 | x 8 to 145, y 3 to 20 | pair array of two rows, each of 48 unit groups and two dummies, in a substrate ring with a tie strip between the rows |
 | x 18 to 24 and x 109.5 to 115.5, y 0 to 6 | IBC and IBO pads, each over a Metal4 lane that rises to the PMOS array |
 | x 59.7 to 64.3, y 8 to 33 | Metal4 lanes of MIRROR_GATE, PAIR_GATE and NARROW_DRAIN between the two arrays |
@@ -33,7 +34,7 @@ MNA, MNB and MNR are unit groups of `sg13_lv_nmos w 1 l 0.13 nf 4` at a pitch of
 
 | Slot | Centre (um from the row) | Layer, width | Net |
 |---|---|---|---|
-| tie below | -2.6 | substrate tie | VSS (MNA sources, dummies) |
+| tie below | -2.6 | substrate tie, and a Metal3 VSS line 1.0 um wide over it | VSS (MNA sources, dummies) |
 | s1 | -1.0 | Metal3, 1.2 um | WIDE_SOURCE (MNB and MNR sources) |
 | d1 | 2.3 | Metal3, 0.8 um | PAIR_GATE (MNB drains, MNA and MNB gates) |
 | d2 | 3.4 | Metal3, 0.5 um | NARROW_DRAIN (MNA drains, MNR gates) |
@@ -41,6 +42,8 @@ MNA, MNB and MNR are unit groups of `sg13_lv_nmos w 1 l 0.13 nf 4` at a pitch of
 | tie above | 5.6 | substrate tie | VSS (dummy gates) |
 
 The upper row's PAIR_GATE and MIRROR_GATE buses run on over RB to MSD's gate and to MSI's drain.
+
+MNA's source stripes end on the tie strip below their row with a Via1 and also rise through a Via2 to the VSS line over it, so that the line carries their current and the strip only ties. The lower line runs on to RB's bottom head. Both lines are sized by tools/supply_straps.py (see the note on supply straps).
 
 ## PMOS array
 
@@ -84,7 +87,7 @@ Each place maps to the place turned 180 degrees about the array's centre, and ho
 
 ## Passives and start-up
 
-RB is one rppd bar of w = 8 um and l = 20 um, as in the schematic, with a dummy bar of the same size 1.4 um away on each side. Both heads of each dummy go to VSS. Every bar has 'bar 0' and no guard ring of its own. The bars' bottom heads sit on a Metal1 strip joined to the substrate ring, and RB's top head is reached on Metal3 from the WIDE_SOURCE collector, because the generator already draws Via1 and Metal2 on the heads.
+RB is one rppd bar of w = 8 um and l = 20 um, as in the schematic, with a dummy bar of the same size 1.4 um away on each side. Both heads of each dummy go to VSS. Every bar has 'bar 0' and no guard ring of its own. The bars' bottom heads sit on a Metal1 strip joined to the substrate ring, RB's also on a row of Via2 up to the lower VSS line, and RB's top head is reached on Metal3 from the WIDE_SOURCE collector, because the generator already draws Via1 and Metal2 on the heads.
 
 MSI (w = 4 um, l = 1 um) and MSD (w = 1 um, l = 1 um) stand on a substrate tie strip at the bottom edge, and MSU (w = 0.15 um, l = 10 um) lies above them in its own n-well with a tie. START runs on Metal3 and Metal4 between the three.
 
