@@ -88,11 +88,34 @@ def edwards_sinsky_mu(s11, s12, s21, s22):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def edwards_sinsky_mu_prime(s11, s12, s21, s22):
+    """mu seen from the input port: mu with the two ports swapped."""
+    return edwards_sinsky_mu(s22, s21, s12, s11)
+
+
+def band_stability(frequency, s11, s12, s21, s22):
+    """Smallest of mu and mu' where |S21| is above 1, and its frequency."""
+    gain = np.abs(s21) > 1
+    if not gain.any():
+        raise MeasureError("|S21| is above 1 nowhere in the sweep, so there is no band to judge")
+    factor = np.minimum(edwards_sinsky_mu(s11, s12, s21, s22), edwards_sinsky_mu_prime(s11, s12, s21, s22))
+    inside = np.flatnonzero(gain)
+    worst = inside[int(np.argmin(factor[inside]))]
+    return float(factor[worst]), float(frequency[worst])
+
+
 def sp_figures(path):
     table = read_table(path, ["s_1_1", "s_1_2", "s_2_1", "s_2_2"])
-    mu = edwards_sinsky_mu(table["s_1_1"], table["s_1_2"], table["s_2_1"], table["s_2_2"])
+    s = [table[name] for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")]
+    mu = edwards_sinsky_mu(*s)
     worst = int(np.argmin(mu))
-    return {"mu_min": float(mu[worst]), "mu_min_ghz": table["scale"][worst] / 1e9}
+    band_min, band_frequency = band_stability(table["scale"], *s)
+    return {
+        "mu_min": float(mu[worst]),
+        "mu_min_ghz": table["scale"][worst] / 1e9,
+        "mu_band_min": band_min,
+        "mu_band_min_ghz": band_frequency / 1e9,
+    }
 
 
 def noise_figure_db(input_noise, resistance=Z0):

@@ -79,6 +79,88 @@ def test_mu_min_is_the_smallest_in_either_order(tmp_path, order):
     assert figures["mu_min_ghz"] == pytest.approx(1 if order[0] == 1.5 else 2)
 
 
+SP_NAMES = ["frequency", "s_1_1", "s_1_1", "s_1_2", "s_1_2", "s_2_1", "s_2_1", "s_2_2", "s_2_2"]
+
+
+def sp_file(path, points):
+    rows = []
+    for frequency, s in points:
+        rows.append([frequency] + [part for value in s for part in (value.real, value.imag)])
+    return write(path, SP_NAMES, rows)
+
+
+def test_mu_prime_of_an_active_device():
+    # worked by hand: delta = -0.2 + 0.15j, S11 - delta conj(S22) = 0.455 - 0.06j
+    s11, s12, s21, s22 = 0.5 + 0j, 0.1 + 0j, 2 + 0j, 0.3j
+    expected = (1 - 0.3**2) / (math.hypot(0.455, 0.06) + 0.2)
+    assert expected == pytest.approx(1.38100, abs=1e-5)
+    assert rfmeas.edwards_sinsky_mu_prime(s11, s12, s21, s22) == pytest.approx(expected, rel=1e-12)
+    # and mu of the same device, with S22 - delta conj(S11) = 0.1 + 0.225j
+    assert rfmeas.edwards_sinsky_mu(s11, s12, s21, s22) == pytest.approx(0.75 / (math.hypot(0.1, 0.225) + 0.2), rel=1e-12)
+
+
+def test_matched_attenuator_has_no_band_and_fails(tmp_path):
+    loss = 10 ** (-3 / 20) + 0j
+    path = sp_file(tmp_path / "sp.txt", [(f, (0j, loss, loss, 0j)) for f in (1e9, 2e9, 5e9)])
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.sp_figures(path)
+    assert rfmeas.main(["sp", str(path)]) == 1
+
+
+# mu' is the smaller for the device, and mu once S11 and S22 trade places (1.381 against 1.681)
+DEVICE = (0.5 + 0j, 0.1 + 0j, 2 + 0j, 0.3j)
+MIRROR = (0.3j, 0.1 + 0j, 2 + 0j, 0.5 + 0j)
+
+
+@pytest.mark.parametrize("device", [DEVICE, MIRROR])
+def test_band_takes_the_smaller_of_mu_and_mu_prime(tmp_path, device):
+    figures = rfmeas.sp_figures(sp_file(tmp_path / "sp.txt", [(2.44e9, device)]))
+    expected = 0.91 / (math.hypot(0.455, 0.06) + 0.2)
+    assert figures["mu_band_min"] == pytest.approx(expected, rel=1e-9)
+    assert figures["mu_min"] == pytest.approx(expected if device is MIRROR else 0.75 / (math.hypot(0.1, 0.225) + 0.2), rel=1e-9)
+
+
+@pytest.mark.parametrize("gains", [(1.5, 3.0), (3.0, 1.5)])
+def test_band_minimum_in_either_order(tmp_path, gains):
+    # a lossy point at 1 MHz with the lowest mu of all lies outside the band
+    points = [(1e6, (0.9 + 0j, 0.05 + 0j, 0.5 + 0j, 0.9 + 0j))]
+    points += [(f, (0j, 0.2 + 0j, gain + 0j, 0j)) for f, gain in zip((1e9, 2e9), gains)]
+    figures = rfmeas.sp_figures(sp_file(tmp_path / "sp.txt", points))
+    assert figures["mu_min_ghz"] == pytest.approx(0.001)
+    assert figures["mu_band_min"] == pytest.approx(1 / 0.6, rel=1e-9)
+    assert figures["mu_band_min_ghz"] == pytest.approx(2 if gains[1] == 3.0 else 1)
+
+
+def test_unity_gain_is_not_in_the_band(tmp_path):
+    points = [(1e9, (0j, 0.8 + 0j, 1 + 0j, 0j)), (2e9, (0j, 0.5 + 0j, 1.01 + 0j, 0j))]
+    figures = rfmeas.sp_figures(sp_file(tmp_path / "sp.txt", points))
+    assert figures["mu_band_min"] == pytest.approx(1 / 0.505, rel=1e-9)
+    assert figures["mu_band_min_ghz"] == pytest.approx(2)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " ".join(SP_NAMES) + "\n",
+    " ".join(SP_NAMES) + "\n1e9 0 0 0.1 0 2 0 0\n",
+    " ".join(SP_NAMES) + "\n1e9 0 0 0.1 0 2 x 0 0\n",
+    " ".join(SP_NAMES[:7]) + "\n1e9 0 0 0.1 0 2 0\n",
+])
+def test_garbled_sp_files_fail(tmp_path, text):
+    path = tmp_path / "sp.txt"
+    path.write_text(text)
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.sp_figures(path)
+
+
+def test_sp_command_prints_both_minima(tmp_path, capsys):
+    points = [(1e6, (0.9 + 0j, 0.05 + 0j, 0.5 + 0j, 0.9 + 0j)), (2.44e9, DEVICE)]
+    assert rfmeas.main(["sp", str(sp_file(tmp_path / "sp.txt", points))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["mu_band_min"]) == pytest.approx(1.3810, abs=1e-4)
+    assert float(printed["mu_band_min_ghz"]) == pytest.approx(2.44)
+    assert float(printed["mu_min_ghz"]) == pytest.approx(0.001)
+
+
 def test_noise_figure_of_a_source_alone():
     vn = math.sqrt(4 * rfmeas.BOLTZMANN * 290 * 50)
     assert rfmeas.noise_figure_db(vn) == pytest.approx(10 * math.log10(2), abs=1e-9)
