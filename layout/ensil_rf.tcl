@@ -370,7 +370,7 @@ stack 2 4 151.0 [expr {$rl_y + 7.4}] 164.0 [expr {$rl_y + 8.2}]
 rect metal4 151.0 [expr {$rl_y + 7.4}] 164.0 [lindex $load_bar 3]
 rect metal2 151.0 97.0 164.0 [expr {$rl_y + 0.3}]
 stack 2 4 151.0 97.0 164.0 97.8
-rect metal4 151.0 95.8 200.0 97.2
+rect metal4 151.0 94.8 200.0 97.2
 
 # CC, G3 up to its bottom plate
 cap cc 30 168.8 97.6
@@ -408,7 +408,6 @@ stack 2 5 118.45 112.15 119.05 112.75
 
 # VDD runs down the right edge to CTR's bottom plate, RQ, RL and the decoupling. It reaches the
 # unit over RB on a 2 um strip, because every um2 of it over CO's top plate loads LOAD.
-rect metal7 192.0 88.0 200.0 150.0
 rect metal7 113.0 131.0 200.0 133.0
 stack 6 7 113.0 131.0 126.0 133.0
 rect metal5 192.0 85.35 200.0 97.2
@@ -417,6 +416,141 @@ rect via4 192.5 95.9 199.5 97.1
 rect metal5 190.0 56.0 200.0 64.65
 stack 5 6 190.0 56.0 198.7 60.0
 rect metal6 190.0 40.0 198.7 60.0
+
+# VSS straps
+#
+# The tie strips carry no supply current. VSS comes down from the TopMetal1 trunk under the
+# decoupling onto CF's bottom plates, and from there on metal5 to the output row's source bus and,
+# over the core, to metal2 lines laid on the replica rows' tie strips.
+rect metal5 108.4 96.05 146.5 108.0
+rect metal5 146.5 96.05 168.0 97.6
+foreach {x1 x2} {111.4 116.7 118.4 122.2 123.8 133.0 134.6 138.4 140.0 146.2} {
+    lassign [crossing $out_y a1] yc half
+    stack 3 5 $x1 [expr {$yc - $half}] $x2 [expr {$yc + $half}]
+}
+
+set replica_ties [list [expr {$row_y(0) + $tie_below}] [expr {$row_y(1) + $tie_below}]]
+foreach yt $replica_ties {
+    rect metal2 [expr {$ring_left + 0.4}] [expr {$yt - 0.3}] [expr {$ring_right - 0.4}] [expr {$yt + 0.3}]
+}
+set core_straps {57.0 63.0}
+for {set column 3} {$column < $columns - 5} {incr column 5} {
+    set xc [expr {$core_x + $pitch * ($column + 2.5) + 1.17}]
+    lappend core_straps [expr {$xc - 3.5}] [expr {$xc + 3.5}]
+}
+lappend core_straps 162.0 168.0
+foreach {x1 x2} $core_straps {
+    rect metal5 $x1 [expr {[lindex $replica_ties 0] - 0.35}] $x2 97.6
+    foreach yt $replica_ties {
+        stack 2 5 $x1 [expr {$yt - 0.35}] $x2 [expr {$yt + 0.35}]
+    }
+}
+
+# MS's source
+rect metal2 34.56 96.9 34.76 98.0
+rect metal2 34.56 96.9 58.0 97.5
+stack 2 5 56.0 96.9 58.0 97.6
+
+# decoupling
+#
+# Three rows of the plain bank under four of the damped one, eight PMOS units a row, and between
+# the banks one rppd unit under each column from DAMP to VSS. Metal5 stripes join the rows: VDD
+# from the trunk at the top, VSS from the trunk at the bottom, DAMP from the resistors.
+proc well_tie {x1 y1 x2 y2} {
+    rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+    rect nsc $x1 $y1 $x2 $y2
+    rect nsd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
+}
+
+set decap_x 8.0
+set decap_pitch 23.5
+set decap_units 8
+set decap_right [expr {$decap_x + $decap_pitch * ($decap_units - 1) + 23.0}]
+set trunk_vss {151.5 157.5}
+set decap_row_y {159.0 171.0 183.0 200.0 212.0 224.0 236.0}
+set damped_first 3
+set resistor_y 195.5
+set trunk_vdd {248.2 254.2}
+set cell_top 255.0
+
+proc decap_row {name y} {
+    global decap_x decap_pitch decap_units decap_right
+    well_tie [expr {$decap_x - 0.5}] [expr {$y - 0.47}] [expr {$decap_right + 0.5}] [expr {$y - 0.17}]
+    for {set i 0} {$i < $decap_units} {incr i} {
+        set x [expr {$decap_x + $decap_pitch * $i}]
+        box ${x}um ${y}um ${x}um ${y}um
+        magic::gencell sg13g2::sg13_lv_pmos ${name}_$i w 10 l 1 nf 16 guard 0 conn_gates 1 botc 0 viagate 0 viasrc 0 viadrn 0
+        for {set k 0} {$k <= 16} {incr k} {
+            set xc [expr {$x + 0.46 + 1.38 * $k}]
+            rect metal1 [expr {$xc - 0.13}] [expr {$y - 0.3}] [expr {$xc + 0.13}] [expr {$y + 0.4}]
+            foreach dy {2.0 5.0 8.0} {
+                via via1 metal1 metal2 $xc [expr {$y + $dy}]
+            }
+        }
+        for {set g 0} {$g < 8} {incr g} {
+            via via1 metal1 metal2 [expr {$x + 1.15 + 2.76 * $g}] [expr {$y + 10.65}]
+        }
+    }
+    rect metal2 $decap_x [expr {$y + 0.8}] $decap_right [expr {$y + 9.8}]
+    rect metal1 $decap_x [expr {$y + 10.45}] $decap_right [expr {$y + 10.85}]
+    rect metal2 $decap_x [expr {$y + 10.35}] $decap_right [expr {$y + 11.1}]
+}
+
+set row 0
+foreach y $decap_row_y {
+    decap_row decap_$row $y
+    incr row
+}
+set plain_top [expr {[lindex $decap_row_y [expr {$damped_first - 1}]] + 11.0}]
+set damped_bottom [expr {[lindex $decap_row_y $damped_first] - 0.97}]
+rect nwell [expr {$decap_x - 1.0}] [expr {[lindex $decap_row_y 0] - 0.97}] [expr {$decap_right + 1.0}] $plain_top
+rect nwell [expr {$decap_x - 1.0}] $damped_bottom [expr {$decap_right + 1.0}] [expr {[lindex $decap_row_y end] + 11.0}]
+
+# resistors and stripes
+set last_row_y [lindex $decap_row_y end]
+for {set i 0} {$i < $decap_units} {incr i} {
+    set x [expr {$decap_x + $decap_pitch * $i}]
+    resistor rd_$i 10 1.27 [expr {$x + 6.0}] $resistor_y
+
+    for {set j 0} {$j < 4} {incr j} {
+        set x1 [expr {$x + 0.3 + 5.875 * $j}]
+        set x2 [expr {$x1 + 2.8}]
+        if {$j % 2 == 0} {
+            rect metal5 $x1 [expr {[lindex $decap_row_y 0] + 1.0}] $x2 [lindex $trunk_vdd 1]
+            stack 5 6 $x1 [lindex $trunk_vdd 0] $x2 [lindex $trunk_vdd 1]
+            foreach y $decap_row_y {
+                stack 2 5 $x1 [expr {$y + 1.0}] $x2 [expr {$y + 9.6}]
+            }
+            continue
+        }
+        rect metal5 $x1 [lindex $trunk_vss 0] $x2 [expr {$resistor_y + 0.375}]
+        stack 5 6 $x1 [lindex $trunk_vss 0] $x2 [lindex $trunk_vss 1]
+        rect metal5 $x1 [expr {$resistor_y + 1.755}] $x2 [expr {$last_row_y + 11.5}]
+        foreach y $decap_row_y {
+            stack 2 5 $x1 [expr {$y + 10.35}] $x2 [expr {$y + 11.1}]
+        }
+        if {$j == 1} {
+            stack 2 5 $x1 [expr {$resistor_y + 0.005}] $x2 [expr {$resistor_y + 0.375}]
+            stack 2 5 $x1 [expr {$resistor_y + 1.755}] $x2 [expr {$resistor_y + 2.125}]
+        }
+    }
+}
+
+# trunks
+rect metal6 1.0 [lindex $trunk_vss 0] [expr {$decap_right - 2.0}] [lindex $trunk_vss 1]
+stack 6 7 1.0 [lindex $trunk_vss 0] 7.0 [lindex $trunk_vss 1]
+rect metal5 58.0 149.0 106.0 [lindex $trunk_vss 1]
+stack 5 6 58.0 [lindex $trunk_vss 0] 106.0 [lindex $trunk_vss 1]
+rect metal6 [expr {$decap_x - 0.5}] [lindex $trunk_vdd 0] 200.0 [lindex $trunk_vdd 1]
+stack 6 7 192.0 [lindex $trunk_vdd 0] 200.0 [lindex $trunk_vdd 1]
+
+# pads up to the top edge
+rect metal7 192.0 88.0 200.0 $cell_top
+rect metal7 1.0 144.0 7.0 $cell_top
+rect metal7 18.0 144.0 24.0 $cell_top
+rect metal7 109.5 144.0 115.5 $cell_top
+rect metal7 172.0 138.0 180.0 $cell_top
 
 # inner net labels
 label_bus MID [expr {$core_x + 1.0}] $row_y(2) s1
@@ -433,15 +567,15 @@ label_bus G3 [expr {$out_x + 1.0}] $out_y g1
 rect metal7 0 21.0 12.0 33.0
 
 # ports
-label_net VDD metal7 193.0 145.0 199.0 149.0
+label_net VDD metal7 193.0 [expr {$cell_top - 5.0}] 199.0 [expr {$cell_top - 1.0}]
 label_net VSSRF metal7 1.0 22.0 11.0 32.0
-label_net VSS metal7 2.0 145.0 6.0 149.0
-label_net IBC metal7 19.0 145.0 23.0 149.0
-label_net IBO metal7 110.5 145.0 114.5 149.0
+label_net VSS metal7 2.0 [expr {$cell_top - 5.0}] 6.0 [expr {$cell_top - 1.0}]
+label_net IBC metal7 19.0 [expr {$cell_top - 5.0}] 23.0 [expr {$cell_top - 1.0}]
+label_net IBO metal7 110.5 [expr {$cell_top - 5.0}] 114.5 [expr {$cell_top - 1.0}]
 label_net GIN metal7 1.0 70.0 11.0 80.0
 label_net SRC metal7 1.0 1.0 13.0 13.0
 label_net DRN metal7 189.0 70.0 199.0 80.0
-label_net OUT metal7 171.0 139.0 181.0 149.0
+label_net OUT metal7 173.0 [expr {$cell_top - 5.0}] 179.0 [expr {$cell_top - 1.0}]
 set order 1
 foreach name {VDD VSS VSSRF IBC IBO GIN SRC DRN OUT} {
     port $name make $order

@@ -294,14 +294,10 @@ def test_ensil_iref_holds_every_group():
     assert misses(drawn("ensil_iref")) == []
 
 
-@pytest.mark.xfail(strict=True, reason="the supply straps of ensil_rf are not drawn yet: its VSS reaches "
-                                       "the output stage and the replica only through 0.3 um tie strips")
 def test_ensil_rf_holds_every_group():
     assert misses(drawn("ensil_rf")) == []
 
 
-@pytest.mark.xfail(strict=True, reason="the supply straps of ensil_rf are not drawn yet, and ensil_amp "
-                                       "reaches ensil_rf's groups through them")
 def test_ensil_amp_holds_every_group():
     assert misses(drawn("ensil_amp")) == []
 
