@@ -19,8 +19,10 @@ set supply_v = $&supply
 alter @vdd[pwl] = [ 0 $supply_v 1 $supply_v ]
 
 * Gear's own damping takes about 4 dB off a 2.5 GHz ring over 20 ns at these steps, so the ring
-* is integrated with the trapezoidal rule. 20 ps is a twentieth of its period.
-option method=trap
+* is integrated with the trapezoidal rule. 20 ps is a twentieth of its period. With RFIN shorted
+* the bond wire carries about 1 pA, which against an abstol of 1 pA stops the run on the extracted
+* cells with 'timestep too small' at xpackage.rfin_wire, so abstol is 100 pA.
+option method=trap abstol=1e-10
 tran 20p 25n 0 20p
 wrdata kick.txt v(out) v(vss)
 .endc

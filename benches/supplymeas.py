@@ -91,13 +91,44 @@ def ring_figures(path, kick):
     }
 
 
+def plot_impedance(curves, png, title):
+    """|Z| against frequency for each (label, wrdata file) pair."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7, 4))
+    for label, path in curves:
+        table = read_table(path, ["v(vdd)", "v(vss)"])
+        axes.loglog(table["scale"], np.abs(table["v(vdd)"] - table["v(vss)"]), label=label)
+    axes.axhline(20, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|Z| between VDD and VSS (ohm)")
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(png, dpi=100)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="supplymeas")
-    parser.add_argument("kind", choices=["impedance", "ring"])
-    parser.add_argument("file")
+    parser.add_argument("kind", choices=["impedance", "ring", "plot"])
+    parser.add_argument("file", nargs="+", help="a wrdata file, or for plot the PNG and then LABEL=FILE pairs")
     parser.add_argument("--kick", type=float, help="time of the kick, seconds")
+    parser.add_argument("--title", default="", help="title of the plot")
     args = parser.parse_args(argv)
     try:
+        if args.kind == "plot":
+            curves = [entry.split("=", 1) for entry in args.file[1:]]
+            if not curves or any(len(curve) != 2 for curve in curves):
+                raise MeasureError("plot needs the PNG and then LABEL=FILE pairs")
+            plot_impedance(curves, args.file[0], args.title)
+            return 0
+        if len(args.file) != 1:
+            raise MeasureError(f"{args.kind} reads one file")
+        args.file = args.file[0]
         if args.kind == "impedance":
             figures = impedance_figures(args.file)
         else:

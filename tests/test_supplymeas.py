@@ -140,3 +140,16 @@ def test_ring_without_kick_time_fails(tmp_path):
     out = ring(TIME, 0.1, -1e8)
     path = kick_file(tmp_path / "kick.txt", TIME, out, 0 * out)
     assert supplymeas.main(["ring", str(path)]) == 1
+
+
+def test_plot_draws_each_curve(tmp_path):
+    vdd = resonance(FREQUENCY, 13.0, FREQUENCY[100])
+    path = impedance_file(tmp_path / "z.txt", FREQUENCY, vdd, 0 * vdd)
+    png = tmp_path / "z.png"
+    assert supplymeas.main(["plot", str(png), f"tt={path}", f"ff_hot={path}"]) == 0
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_of_a_missing_file_fails(tmp_path):
+    assert supplymeas.main(["plot", str(tmp_path / "z.png"), f"tt={tmp_path / 'absent.txt'}"]) == 1
+    assert not (tmp_path / "z.png").exists()
