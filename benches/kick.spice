@@ -8,7 +8,7 @@ set wr_singlescale
 set wr_vecnames
 
 * The ac bench checks this operating point against a settled start-up, so the kick decks leave
-* that 4 us run out.
+* that run out.
 op
 let id_m1_ma = i(vm1) * 1e3
 print id_m1_ma

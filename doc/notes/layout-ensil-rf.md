@@ -1,6 +1,6 @@
 # Layout of ensil_rf
 
-ensil_rf is drawn as one cell of 200 by 150 um with its lower left corner at (0, 0), so the centre of the transistor block in the coil placement lies at (100, 75). layout/ensil_rf.tcl places the kit's generators (sg13_lv_nmos, rppd, cap_cmim, subconn_draw) and joins them with plain wires, and `make layout` runs it through layout/magic.sh into build/gds/ensil_rf.gds. `make layout-png` draws doc/ensil_rf_layout.png. LVS compares the cell with build/spice/ensil_rf.spice, which is the three leaf netlists followed by spice/ensil_rf.spice, and signoff/ensil_rf.toml holds its checks and the gain row on the extracted cell.
+ensil_rf is drawn as one cell of 200 by 255 um with its lower left corner at (0, 0). The amplifier fills the lower 150 um and the decoupling the rest, and the coil placement keeps its origin at (100, 75), the height of GIN and DRN. layout/ensil_rf.tcl places the kit's generators (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, subconn_draw) and joins them with plain wires, and `make layout` runs it through layout/magic.sh into build/gds/ensil_rf.gds. `make layout-png` draws doc/ensil_rf_layout.png. LVS compares the cell with build/spice/ensil_rf.spice, which is the three leaf netlists followed by spice/ensil_rf.spice, and signoff/ensil_rf.toml holds its checks and the gain row on the extracted cell.
 
 ![ensil_rf](../ensil_rf_layout.png)
 
@@ -26,6 +26,7 @@ ensil_rf is drawn as one cell of 200 by 150 um with its lower left corner at (0,
 | x 108 to 129, y 112 to 142 | RB between two dummy bars, under a VDD decoupling unit of 16 by 28 um |
 | x 129 to 166, y 112 to 149 | CO, four 17.5 um units, with the OUT pad (x 170 to 182) at the top edge |
 | x 169 to 200, y 98 to 129 | CC |
+| x 0 to 200, y 151 to 255 | VSS trunk, the decoupling's seven PMOS rows and eight rppd units, VDD trunk (see the note on the decoupling) |
 
 | Port | Layer | Place (um) |
 |---|---|---|
@@ -36,7 +37,8 @@ ensil_rf is drawn as one cell of 200 by 150 um with its lower left corner at (0,
 | GIN | TopMetal2 | left edge, 12 by 12 centred at y 75 |
 | SRC | TopMetal2 | bottom edge, 14 by 14 from the lower left corner |
 | DRN | TopMetal2 | right edge, 12 by 12 centred at y 75 |
-| OUT | TopMetal2 | top edge, x 170 to 182 |
+| OUT | TopMetal2 | top edge, x 172 to 180, a strap up from the pad at x 170 to 182, y 138 to 150 |
+| VSSRF | TopMetal2 | left edge, x 0 to 12, y 21 to 33, touching no device |
 
 MID, REPLICA, STACK, VG, VC, GATE, FILTER, LOAD and G3 carry labels in the top cell, so the flat extracted netlist keeps their names for the benches' probes. The benches probe MID, REPLICA, STACK, VG, VC and LOAD as xrf.NAME. G3 is M3's gate, which ensil_out calls GATE, so the extracted netlist takes the schematic's name for it (xout_gate).
 
@@ -78,8 +80,8 @@ Each core row holds 32 main and 8 replica groups, which gives 64 M1 with 16 MR1 
 | G3 | metal3 gate bus of the output row, a stack to CC's bottom plate, RB |
 | LOAD | metal3 drain bus of the output row, four metal4 straps (columns 2, 4, 8 and 10) to a metal4 to TopMetal1 bar, CO's top plates, and RL's upper head through a stack into the bar |
 | OUT | CO's bottom plates (metal5), a stack to the TopMetal2 pad |
-| VDD | TopMetal2 down the right edge to CTR's bottom plate, TopMetal1 to RQ and the decoupling, a metal4 line over the core's ring to RL's lower head, a 2 um TopMetal2 strip over CO to the decoupling unit over RB, and TopMetal2 along the bottom edge to the unit below CIN |
-| VSS | tie strips and rings (metal1), joined by stacks to the bottom plates of CF, CVC and the decoupling, and the metal2 straps of the dummy bars |
+| VDD | TopMetal2 down the right edge to CTR's bottom plate, TopMetal1 to RQ and the decoupling, a metal4 line 2.4 um wide over the core's ring to RL's lower head, a TopMetal1 trunk along the top edge to the decoupling's rows, a 2 um TopMetal2 strip over CO to the decoupling unit over RB, and TopMetal2 along the bottom edge to the unit below CIN |
+| VSS | a TopMetal2 strap down the left edge to a TopMetal1 trunk at y 151.5 to 157.5, onto CF's bottom plates (metal5) at x 58 to 106, from there on metal5 over the output row with stacks onto its source bus, and nine metal5 straps over the core with stacks onto metal2 lines laid on the two replica rows' tie strips; MS's source by a metal2 line to CF's bottom plates. The tie strips and rings only tie |
 | bias nets | metal3 tracks in the bias block and metal4 lanes beside the core |
 
 ## Passives
@@ -99,7 +101,7 @@ RB and RL are ratioed against no other resistor in the cell, so neither needs a 
 
 ## Decoupling
 
-spice/ensil_rf.spice holds the decoupling as XCD1 to XCD5 from VDD (top plate) to VSS, 3.34 pF in all by the kit's model.
+The note on the decoupling describes the PMOS rows above the amplifier. The five MIM units of the first layout stay, XCD1 to XCD5 from VDD (top plate) to VSS, 3.34 pF in all by the kit's model.
 
 | Unit | Size (um) | Place |
 |---|---|---|
@@ -160,3 +162,4 @@ DRC finds no violation, LVS matches the 284 devices of the schematic and its 8 p
 | TM1.b, 1.6 um | the top plate of the decoupling unit over RB stood 1.6 um from the TopMetal1 of the LOAD bar | the unit moved up by 0.1 um |
 | M2.b notch | the stack that takes VSS to that unit's bottom plate stopped 0.2 um short of the dummy bar's head | the stack moved down, 0.25 um from the head |
 | Gain of 16.98 dB at ss_hot and 17.98 dB at ss_cold on the extracted cell | CTR and CEX were sized on the schematic, and the 223 fF of wiring on DRN pulled the tank to 2.30 GHz at tt and 2.24 GHz at the slow corners | CTR 19.5 um and CEX 13.5 um, with the straps to CTR extended (note on the core retune for the drawn wiring) |
+| M5.b notch at (56.5, 97.55) | the stack that takes MS's source onto CF's bottom plates stopped 0.1 um below the plates' edge, 0.2 um in from their corner | the stack starts at the plates' edge and reaches their height |
