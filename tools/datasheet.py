@@ -50,8 +50,11 @@ PRINTED = [
     ("startup.iref_ua", "Reference current into IBC, settled", "uA"),
     ("startup.ibc_headroom_v", "VDD less the IBC voltage of the reference", "V"),
     ("ac.s11_best_ghz", "Frequency of the best input match", "GHz"),
-    ("ac.supply_gain_db", "Gain from VDD to OUT at 2.44 GHz, input quiet", "dB"),
     ("sp.mu_min_ghz", "Frequency of the smallest mu", "GHz"),
+    ("sp.mu_band_min_ghz", "Frequency of the smallest mu or mu' where the gain is above 0 dB", "GHz"),
+    ("supply_impedance.z_max_ghz", "Frequency of the die's largest supply impedance, bond wires 30% longer", "GHz"),
+    ("supply_impedance.z_2g44_ohm", "Die's supply impedance at 2.44 GHz, bond wires 30% longer", "ohm"),
+    ("supply_impedance.decap_leak_ua", "Leakage of the on-die decoupling", "uA"),
     ("function.out_mv", "Output amplitude for a -40 dBm tone", "mV"),
 ]
 LOGS = ["post.log", "run.log", "command.log"]
@@ -408,7 +411,7 @@ def plot_stability(run, path):
         axis.plot(data["scale"] / 1e9, mu, label=corner, **style(corner))
     axis.axhline(1.0, color="0.5", linewidth=0.8)
     axis.set_xscale("log")
-    ticks = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20]
+    ticks = [0.001, 0.01, 0.1, 1, 10, 20]
     axis.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("mu")

@@ -24,7 +24,7 @@ ENSIL is a 2.44 GHz low-noise amplifier for the receiver of an industrial wirele
                        +-------------------------------------------------------------+
 ```
 
-The IP is delivered at two levels. ensil_amp is the drawn cell (ensil_rf at (0, 0) and ensil_iref at (0, 170) um, 200 x 318.4 um), with the three coils to be placed beside it as coils/placement.toml gives. ensil_lna is ensil_amp with the coils' combined model (ensil_coils) and is the IP as the receiver sees it.
+The IP is delivered at two levels. ensil_amp is the drawn cell (ensil_rf at (0, 0) and ensil_iref at (0, 275) um, 200 x 423.4 um), with the three coils to be placed beside it as coils/placement.toml gives. ensil_lna is ensil_amp with the coils' combined model (ensil_coils) and is the IP as the receiver sees it.
 
 ## Pins
 
@@ -33,9 +33,10 @@ ensil_amp:
 | Pin | Direction | Description | DC level |
 |---|---|---|---|
 | VDD | supply | positive supply, also the P1 end of coil_ld | 1.08 to 1.32 V |
-| VSS | supply | ground and substrate, also the P2 end of coil_ls and the substrate tie of every coil | 0 V |
+| VSS | supply | ground and substrate, also the substrate tie of every coil | 0 V |
+| VSSRF | ground | return of coil_ls (its P2 end) and of the RFIN diode to ground, bonded on its own; it taps no substrate | 0 V |
 | GIN | input | gate input of the core through CIN (four 20 x 20 um cap_cmim), to the P2 end of coil_lg | 0 V, held by the source through coil_lg |
-| SRC | inout | source of M1, to the P1 end of coil_ls, which returns M1's current to VSS | 0.7 to 2.0 mV (1.2 mV at tt) |
+| SRC | inout | source of M1, to the P1 end of coil_ls, which returns M1's current to VSSRF | a few mV, M1's current in coil_ls and the VSSRF wire |
 | DRN | inout | drain of the cascode, to the P2 end of coil_ld, which feeds it from VDD | VDD less 1.7 to 4.9 mV (2.9 mV at tt) |
 | OUT | output | drain of M3 through the coupling capacitors CO (four 17.5 x 17.5 um cap_cmim), to the mixer input | set by the load, 0 V into the 2 kohm of the testbenches |
 
@@ -45,10 +46,28 @@ ensil_lna:
 |---|---|---|---|
 | VDD | supply | positive supply | 1.08 to 1.32 V |
 | VSS | supply | ground and substrate | 0 V |
+| VSSRF | ground | return of the input's degeneration and of the RFIN diode to ground, on two bond wires of its own | 0 V |
 | RFIN | input | RF input from the 50 ohm antenna side, through the pad with its 2 kV ESD pair (diodevdd_2kv and diodevss_2kv) | 0 V, held by the source |
 | OUT | output | RF output to the mixer input (200 fF in parallel with 2 kohm), AC coupled | set by the load, 0 V into the 2 kohm of the testbenches |
 
 GIN and OUT have no DC path inside the IP, because CIN and the coupling capacitors block it. SRC and DRN differ from VSS and VDD only by the DC drop of coil_ls and coil_ld under M1's current (1.9 to 3.5 mA over the corners). The DC levels come from an operating point of the ac bench's deck as signoff wrote it for each corner in the run named under Electrical characteristics (extracted), run again in ngspice with `op` alone.
+
+## Package
+
+Every figure in this datasheet holds for the die bonded as below, and every RF testbench places it in this package (benches/package.spice). The 50 ohm source and its return sit on the board's ground. OUT and the mixer load are referred to the die's VSS, because the mixer sits on the same die.
+
+| Pin | Bond wires | Inductance | Resistance |
+|---|---|---|---|
+| RFIN | one | 1 nH | 0.1 ohm |
+| VDD | one | 1 nH | 0.1 ohm |
+| VSS | one | 1 nH | 0.1 ohm |
+| VSSRF | two in parallel | 0.5 nH | 0.05 ohm |
+
+The RFIN and VSSRF wires are part of the input match, and coil_lg and coil_ls are sized with them in series, so another package needs the two coils sized again. The rows hold at tt with every wire 30% longer or 30% shorter ([notes/bond-wire-spread.md](notes/bond-wire-spread.md)). RFIN and VSSRF must not be bonded on neighbouring pads, because 0.3 nH of mutual inductance between their wires takes about 11 ohm off the real part of the input impedance.
+
+coil_ls and the RFIN diode to ground return on VSSRF, which has its own wires and taps no substrate, so that no supply or output current flows through the input's degeneration. With one ground wire shared by the input and the output stage, the amplifier oscillates near 2.5 GHz. The die carries 112 pF of decoupling between VDD and VSS as thin-oxide PMOS capacitors with the gate on VSS: 48 pF plain, which holds the die's supply near 1.2 ohm at 2.44 GHz, and 64 pF through 5 ohm of rppd, which damps the resonance of the decoupling with the VDD and VSS wires near 0.3 GHz.
+
+Half of any ripple on the board's side of VDD appears on the die's VSS, because the decoupling's current returns through the VSS wire. The substrate under the input transistor and the cascode gate's decoupling are referred to VSS, while the input is referred to the board's ground, so at 2.44 GHz the ripple reaches OUT with a gain near 0 dB (supply_rejection below). The board must keep VDD free of 2.4 GHz ripple to the level that the receiver needs.
 
 ## Ratings
 
