@@ -274,10 +274,159 @@ def test_lef_without_a_limit_fails(tmp_path):
         supply_straps.read_limits(lef)
 
 
+def lef_without(tmp_path, layer, key):
+    text = supply_straps.default_lef().read_text()
+    start = text.index(f"LAYER {layer}\n")
+    cut = text.index(key, start)
+    lef = tmp_path / "tech.lef"
+    lef.write_text(text[:cut] + text[text.index("\n", cut) + 1:])
+    return lef
+
+
+@pytest.mark.parametrize("layer, key", [("Metal3", "RESISTANCE RPERSQ"), ("Via2", "RESISTANCE")])
+def test_lef_without_a_resistance_fails(tmp_path, layer, key):
+    lef = lef_without(tmp_path, layer, key)
+    with pytest.raises(supply_straps.StrapError, match=layer):
+        supply_straps.read_resistances(lef)
+    gds = strap_with_neck(0.25, 0.75).write(tmp_path)
+    run = run_tool(gds, "strap", "--lef", lef, "--groups", group_table(tmp_path, [("end", "VSS", [17, -1, 21, 2], 0.2)]))
+    assert run.returncode == 2 and layer in run.stderr
+
+
+@pytest.mark.parametrize("temperature", ["nan", "hot"])
+def test_garbled_temperature_fails(tmp_path, temperature):
+    gds = strap_with_neck(0.25, 0.75).write(tmp_path)
+    run = run_tool(gds, "strap", "--temperature", temperature,
+                   "--groups", group_table(tmp_path, [("end", "VSS", [17, -1, 21, 2], 0.2)]))
+    assert run.returncode == 2 and "temperature" in run.stderr
+
+
 def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(supply_straps.StrapError, match="PDK_ROOT"):
         supply_straps.default_lef()
+
+
+# resistance, against the kit's sheet resistances at 27 C (Metal1 0.135 ohm, Metal2 0.103, 20 ohm a Via1 cut)
+
+def resistances_of(sketch, folder, groups, temperature=27.0):
+    checks = supply_straps.measure(sketch.write(folder), sketch.name, group_table(folder, groups),
+                                   temperature=temperature)
+    return {check.group: check.resistance_ohm for check in checks}
+
+
+def strap(width, length):
+    """A Metal1 strap whose end tiles' centres are length apart, pin at one end, contact at the other."""
+    sketch = Sketch()
+    sketch.pin(METAL1, "VSS", 0, 0, width, width)
+    sketch.metal(METAL1, 0, 0, length + width, width)
+    sketch.nmos_terminal(length + width / 2, width / 2)
+    return sketch
+
+
+def end_group(length, width):
+    return [("end", "VSS", [length - 1, -1, length + width + 1, width + 1], 0.1)]
+
+
+def test_kit_resistances_read_from_the_tech_lef():
+    cold = supply_straps.read_resistances(supply_straps.default_lef(), 27.0)
+    hot = supply_straps.read_resistances(supply_straps.default_lef(), 125.0)
+    assert cold["Metal1"] == pytest.approx(0.135)
+    assert cold["TopMetal2"] == pytest.approx(0.0145)
+    assert cold["Via1"] / 0.19 ** 2 == pytest.approx(20.0)
+    assert cold["TopVia2"] / 0.9 ** 2 == pytest.approx(2.2)
+    assert hot["Metal1"] == pytest.approx(0.135 * (1 + 3400e-6 * 98))
+    assert hot["Via1"] == pytest.approx(cold["Via1"])
+
+
+@pytest.mark.parametrize("width, length, squares", [(1.0, 10.0, 10), (1.0, 20.0, 20), (2.0, 10.0, 5)])
+def test_strap_gives_its_squares(tmp_path, width, length, squares):
+    resistance = resistances_of(strap(width, length), tmp_path, end_group(length, width))["end"]
+    assert resistance == pytest.approx(squares * 0.135, rel=1e-6)
+
+
+def test_strap_is_hotter_at_125_c(tmp_path):
+    resistance = resistances_of(strap(1.0, 10.0), tmp_path, end_group(10.0, 1.0), temperature=125.0)["end"]
+    assert resistance == pytest.approx(10 * 0.135 * 1.3332, rel=1e-6)
+
+
+def test_two_straps_in_parallel_give_half(tmp_path):
+    one = Sketch()
+    two = Sketch()
+    for sketch, arms in ((one, [0]), (two, [0, 4])):
+        sketch.pin(METAL1, "VSS", 0, 0, 1, 5)
+        sketch.metal(METAL1, 0, 0, 1, 5)
+        sketch.metal(METAL1, 10, 0, 11, 5)
+        for y in arms:
+            sketch.metal(METAL1, 1, y, 10, y + 1)
+        for k in range(5):
+            sketch.nmos_terminal(10.5, k + 0.5)
+    group = [("end", "VSS", [9.5, -1, 12, 6], 0.1)]
+    single = resistances_of(one, tmp_path, group)["end"]
+    double = resistances_of(two, tmp_path, group)["end"]
+    assert single == pytest.approx(10 * 0.135, rel=1e-6)
+    assert double == pytest.approx(5 * 0.135, rel=1e-6)
+
+
+def via_path(tmp_path, count):
+    sketch = Sketch()
+    sketch.pin(METAL2, "VDD", 0, 0, 1, 1)
+    sketch.metal(METAL2, 0, 0, 11, 1)
+    sketch.nmos_terminal(10.5, 0.5)
+    sketch.metal(METAL1, 10, 0, 11, 1)
+    for x in ([10.5] if count == 1 else [10.3, 10.7]):
+        sketch.box((VIA1, 0), x - 0.095, 0.405, x + 0.095, 0.595)
+    return resistances_of(sketch, tmp_path, [("end", "VDD", [9.5, -1, 12, 2], 0.1)])["end"]
+
+
+def test_a_via_adds_its_resistance(tmp_path):
+    assert via_path(tmp_path, 1) == pytest.approx(10 * 0.103 + 20.0, rel=1e-6)
+    assert via_path(tmp_path, 2) == pytest.approx(10 * 0.103 + 10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("length, layer", [(10, "Via1"), (300, "Metal2")])
+def test_layer_that_holds_most_of_the_resistance(tmp_path, length, layer):
+    # 10 squares of Metal2 against one Via1 cut of 20 ohm, then 300 squares (30.9 ohm) against it
+    sketch = Sketch()
+    sketch.pin(METAL2, "VDD", 0, 0, 1, 1)
+    sketch.metal(METAL2, 0, 0, length + 1, 1)
+    sketch.metal(METAL1, length, 0, length + 1, 1)
+    sketch.box((VIA1, 0), length + 0.405, 0.405, length + 0.595, 0.595)
+    sketch.nmos_terminal(length + 0.5, 0.5)
+    (check,) = [check for check in supply_straps.measure(
+        sketch.write(tmp_path), sketch.name,
+        group_table(tmp_path, [("end", "VDD", [length - 0.5, -1, length + 2, 2], 0.1)]), temperature=27.0)
+        if check.group == "end"]
+    assert check.resistance_ohm == pytest.approx(length * 0.103 + 20.0, rel=1e-6)
+    assert check.resistive_layer == layer
+
+
+def tee(tmp_path):
+    """A trunk of 10 squares from the pin to a junction, then arms of 10 squares up and 20 down."""
+    sketch = Sketch()
+    sketch.pin(METAL1, "VSS", 0, 0, 1, 1)
+    sketch.metal(METAL1, 0, 0, 11, 1)
+    sketch.metal(METAL1, 10, 1, 11, 11)
+    sketch.metal(METAL1, 10, -20, 11, 0)
+    sketch.nmos_terminal(10.5, 10.5)
+    sketch.nmos_terminal(10.5, -19.5)
+    groups = [("upper", "VSS", [9.5, 10, 11.5, 11.5], 0.1), ("lower", "VSS", [9.5, -20.5, 11.5, -19], 0.1)]
+    return supply_straps.survey(sketch.write(tmp_path), sketch.name, group_table(tmp_path, groups),
+                                temperature=27.0)
+
+
+def test_groups_reduce_to_their_shared_trunk(tmp_path):
+    checks, networks = tee(tmp_path)
+    resistance = {check.group: check.resistance_ohm for check in checks}
+    assert resistance["upper"] == pytest.approx(20 * 0.135, rel=1e-6)
+    assert resistance["lower"] == pytest.approx(30 * 0.135, rel=1e-6)
+    assert resistance["all groups"] == pytest.approx((10 + 1 / (1 / 10 + 1 / 20)) * 0.135, rel=1e-6)
+
+    # a star of 10, 10 and 20 squares is a triangle of 25, 50 and 50
+    (network,) = networks
+    branches = {(first, second): ohm for first, second, ohm in network.branches}
+    assert branches == pytest.approx({("pin", "upper"): 25 * 0.135, ("pin", "lower"): 50 * 0.135,
+                                      ("upper", "lower"): 50 * 0.135}, rel=1e-6)
 
 
 # the drawn cells; a missing GDS raises, so it fails
@@ -304,3 +453,4 @@ def test_ensil_amp_holds_every_group():
 
 def test_ensil_amp_feeds_the_reference():
     assert misses(drawn("ensil_amp", only="ensil_iref.")) == []
+

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Narrowest cut of each supply net between its pin and the device groups that it feeds, as a current.
+"""Narrowest cut of each supply net between its pin and the device groups that it feeds, as a current,
+and the net's resistance from the pin to each group.
 
 The net's own metal is cut into tiles along its outline and every layer carries its DC
 current-density limit, so the largest current that a max-flow can push from the pin to a group
 is what the narrowest cut of the wiring allows. A group holds when that is twice its current.
+The same tiles, with each layer's sheet resistance and each cut's resistance, give the
+resistance from the pin to the group's contacts shorted together.
 """
 
 import argparse
@@ -18,6 +21,7 @@ from pathlib import Path
 import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import breadth_first_order, maximum_flow
+from scipy.sparse.linalg import splu
 
 try:
     import klayout.db as db
@@ -33,6 +37,14 @@ METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal
 CUTS = [("Via1", 19), ("Via2", 29), ("Via3", 49), ("Via4", 66), ("TopVia1", 125), ("TopVia2", 133)]
 DRAWING, PIN, TEXT = 0, 2, 25
 ACTIV, GATPOLY, CONT, PSD, NWELL, POLYRES = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (128, 0)
+
+# The tech LEF's resistances are the process specification's maxima at 27 C. It gives no
+# temperature coefficient, so the first-order ones (per K) are typed in from the SG13G2 Process
+# Specification, section 2.13. Section 2.14 gives none for vias, so a cut keeps its LEF figure.
+LEF_TEMPERATURE = 27.0
+TC1 = {"Metal1": 3400e-6, "Metal2": 3500e-6, "Metal3": 3500e-6, "Metal4": 3500e-6, "Metal5": 3500e-6,
+       "TopMetal1": 3700e-6, "TopMetal2": 3800e-6}
+HOT = 125.0
 
 # shortest side of a tile, um; only slivers of the decomposition are cut this fine
 FLOOR = 0.1
@@ -63,6 +75,8 @@ class Check:
     cut_ma: float
     current_ma: float
     layer: str
+    resistance_ohm: float = math.nan
+    resistive_layer: str = "-"
 
     @property
     def ratio(self):
@@ -71,6 +85,15 @@ class Check:
     @property
     def holds(self):
         return self.cut_ma >= 2.0 * self.current_ma * (1 - 1e-6)
+
+
+@dataclass
+class Network:
+    """A net reduced to its pin and its groups: branches (first, second, ohm), the pin named "pin"."""
+    cell: str
+    net: str
+    groups: list
+    branches: list
 
 
 # limits from the tech LEF
@@ -82,20 +105,26 @@ def default_lef():
     return Path(root) / TECH_LEF
 
 
-def read_limits(path):
-    """Each metal's limit in mA per um of width and each cut layer's in mA per um2 of cut."""
+def read_lef(path):
+    """Each LAYER block's figures, and the smallest cut of each layer in the LEF's via definitions."""
     path = Path(path)
     if not path.is_file():
         raise StrapError(f"{path}: no such file")
     text = re.sub(r"#.*", "", path.read_text())
 
+    def number(pattern, body):
+        match = re.search(pattern, body, re.M)
+        return float(match.group(1)) if match else None
+
     layers = {}
     for match in re.finditer(r"^\s*LAYER\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
         body = match.group(2)
-        density = re.search(r"^\s*DCCURRENTDENSITY\s+AVERAGE\s+([0-9.eE+-]+)\s*;", body, re.M)
-        width = re.search(r"^\s*WIDTH\s+([0-9.eE+-]+)\s*;", body, re.M)
-        layers[match.group(1)] = (float(density.group(1)) if density else None,
-                                  float(width.group(1)) if width else None)
+        layers[match.group(1)] = {
+            "density": number(r"^\s*DCCURRENTDENSITY\s+AVERAGE\s+([0-9.eE+-]+)\s*;", body),
+            "width": number(r"^\s*WIDTH\s+([0-9.eE+-]+)\s*;", body),
+            "sheet": number(r"^\s*RESISTANCE\s+RPERSQ\s+([0-9.eE+-]+)\s*;", body),
+            "cut": number(r"^\s*RESISTANCE\s+([0-9.eE+-]+)\s*;", body),
+        }
 
     # cut sizes of the via definitions, for cut layers that give no WIDTH
     cut_sizes = {}
@@ -105,24 +134,53 @@ def read_limits(path):
             x1, y1, x2, y2 = map(float, corners)
             size = min(abs(x2 - x1), abs(y2 - y1))
             cut_sizes[layer] = min(size, cut_sizes.get(layer, size))
+    return layers, cut_sizes
 
+
+def cut_size(path, layers, cut_sizes, name):
+    size = layers.get(name, {}).get("width") or cut_sizes.get(name)
+    if not size:
+        raise StrapError(f"{path}: no cut size for layer {name}")
+    return size
+
+
+def read_limits(path):
+    """Each metal's limit in mA per um of width and each cut layer's in mA per um2 of cut."""
+    layers, cut_sizes = read_lef(path)
     limits = {}
     for name, _ in METALS:
-        density, _ = layers.get(name, (None, None))
+        density = layers.get(name, {}).get("density")
         if density is None:
             raise StrapError(f"{path}: no DCCURRENTDENSITY for layer {name}")
         limits[name] = density
     # The kit's LEF gives a cut layer's figure per cut, as its process specification lists them
     # (mA per via), so it is spread over the area of one cut of the kit's size.
     for name, _ in CUTS:
-        density, width = layers.get(name, (None, None))
-        width = width or cut_sizes.get(name)
+        density = layers.get(name, {}).get("density")
         if density is None:
             raise StrapError(f"{path}: no DCCURRENTDENSITY for layer {name}")
-        if not width:
-            raise StrapError(f"{path}: no cut size for layer {name}")
-        limits[name] = density / (width * width)
+        limits[name] = density / cut_size(path, layers, cut_sizes, name) ** 2
     return limits
+
+
+def read_resistances(path, temperature=HOT):
+    """Each metal's sheet resistance in ohm at the temperature, and each cut layer's in ohm um2."""
+    if not math.isfinite(temperature):
+        raise StrapError(f"temperature {temperature} is not a number")
+    layers, cut_sizes = read_lef(path)
+    resistances = {}
+    for name, _ in METALS:
+        sheet = layers.get(name, {}).get("sheet")
+        if sheet is None or sheet <= 0:
+            raise StrapError(f"{path}: no RESISTANCE RPERSQ for layer {name}")
+        resistances[name] = sheet * (1 + TC1[name] * (temperature - LEF_TEMPERATURE))
+    # one cut of the kit's size has the LEF's figure; a larger cut has less in proportion
+    for name, _ in CUTS:
+        cut = layers.get(name, {}).get("cut")
+        if cut is None or cut <= 0:
+            raise StrapError(f"{path}: no RESISTANCE for cut layer {name}")
+        resistances[name] = cut * cut_size(path, layers, cut_sizes, name) ** 2
+    return resistances
 
 
 # group table
@@ -405,14 +463,24 @@ class TileLayer:
         self.bins = Bins(self.tiles)
 
 
+def centre_spacing(tiles, first, second):
+    """Distance between the centres of neighbouring tiles, across their common edge (dbu)."""
+    a, b = tiles[first], tiles[second]
+    side_by_side = (a[:, 2] == b[:, 0]) | (b[:, 2] == a[:, 0])
+    across = (a[:, 2] - a[:, 0] + b[:, 2] - b[:, 0]) / 2
+    along = (a[:, 3] - a[:, 1] + b[:, 3] - b[:, 1]) / 2
+    return np.where(side_by_side, across, along)
+
+
 class NetGraph:
-    def __init__(self, net_shapes, limits, dbu, floor):
+    def __init__(self, net_shapes, limits, dbu, floor, resistances=None):
         floor = max(1, round(floor / dbu))
         self.layers, self.offsets = {}, {}
-        starts, ends, capacities, tags = [], [], [], []
+        starts, ends, capacities, tags, conductances = [], [], [], [], []
         self.tag_names = []
         offset = 0
 
+        # a tile's resistance runs from its centre to its neighbour's, across their common edge
         for metal, _ in METALS:
             layer = TileLayer(net_shapes[metal], floor)
             self.layers[metal], self.offsets[metal] = layer, offset
@@ -421,6 +489,10 @@ class NetGraph:
             ends.append(edges[:, 1] + offset)
             capacities.append(edges[:, 2] * dbu * limits[metal])
             tags.append(np.full(len(edges), len(self.tag_names)))
+            if resistances is not None:
+                tiles = np.array(layer.tiles, dtype=np.int64).reshape(-1, 4)
+                spacing = centre_spacing(tiles, edges[:, 0], edges[:, 1])
+                conductances.append(edges[:, 2] / (resistances[metal] * spacing))
             self.tag_names.append(metal)
             offset += len(layer.tiles)
 
@@ -437,6 +509,8 @@ class NetGraph:
             ends.append(joins[:, 1])
             capacities.append(joins[:, 2] * dbu * dbu * limits[cut])
             tags.append(np.full(len(joins), len(self.tag_names)))
+            if resistances is not None:
+                conductances.append(joins[:, 2] * dbu * dbu / resistances[cut])
             self.tag_names.append(cut)
 
         self.size = offset
@@ -446,6 +520,7 @@ class NetGraph:
         self.end = np.concatenate(ends)[keep]
         self.capacity = capacity[keep]
         self.tag = np.concatenate(tags)[keep]
+        self.conductance = np.concatenate(conductances)[keep] if resistances is not None else None
 
     def nodes(self, metal, region):
         layer, found = self.layers[metal], set()
@@ -490,6 +565,84 @@ class NetGraph:
         layer = self.tag_names[int(np.argmax(share))] if share.sum() > 0 else "-"
         return result.flow_value / NANOAMPERE_PER_MA, layer
 
+    def laplacian(self, merge):
+        """The tiles' conductance matrix, each tile numbered as merge gives it.
+
+        A tile numbered -1 is grounded, so its branches add to its neighbours' diagonal only.
+        """
+        if self.conductance is None:
+            raise StrapError("the net was read without resistances")
+        first, second = merge[self.start], merge[self.end]
+        apart = first != second
+        first, second, conductance = first[apart], second[apart], self.conductance[apart]
+        both = (first >= 0) & (second >= 0)
+        size = int(merge.max()) + 1
+        rows = np.concatenate([first[both], second[both], first[first >= 0], second[second >= 0]])
+        columns = np.concatenate([second[both], first[both], first[first >= 0], second[second >= 0]])
+        values = np.concatenate([-conductance[both], -conductance[both],
+                                 conductance[first >= 0], conductance[second >= 0]])
+        return coo_matrix((values, (rows, columns)), shape=(size, size)).tocsc()
+
+    def reached(self, sources):
+        """Tiles joined to the sources."""
+        adjacency = coo_matrix((np.ones(self.start.size), (self.start, self.end)), shape=(self.size, self.size))
+        adjacency = (adjacency + adjacency.T).tocsr()
+        seen = np.zeros(self.size, bool)
+        seen[sources] = True
+        frontier = np.unique(sources)
+        while frontier.size:
+            neighbours = np.unique(adjacency[frontier].indices)
+            frontier = neighbours[~seen[neighbours]]
+            seen[frontier] = True
+        return seen
+
+    def ports(self, sources, sinks):
+        """Tile numbers with the pin grounded (-1) and each sink list shorted into one port (0, 1, ...).
+
+        Tiles that no current from the pin can reach are dropped (-1 too), and a sink list that
+        holds none of the reached tiles fails.
+        """
+        seen = self.reached(sources)
+        pin = np.zeros(self.size, bool)
+        pin[sources] = True
+        merge = np.full(self.size, -1, np.int64)
+        for port, nodes in enumerate(sinks):
+            if np.any(pin[nodes]):
+                raise StrapError(f"sink {port + 1} lies under the pin shape")
+            nodes = nodes[seen[nodes]]
+            if nodes.size == 0:
+                raise StrapError(f"sink {port + 1} is not joined to the pin")
+            if np.any(merge[nodes] >= 0):
+                raise StrapError(f"sink {port + 1} shares tiles with another sink")
+            merge[nodes] = port
+        inner = seen & (merge < 0) & ~pin
+        merge[inner] = len(sinks) + np.arange(int(inner.sum()))
+        return merge
+
+    def reduce(self, sources, sinks):
+        """The ports' conductance matrix in siemens, the pin grounded and each sink list one port."""
+        count = len(sinks)
+        matrix = self.laplacian(self.ports(sources, sinks))
+        ports, rest = matrix[:count, :count].toarray(), matrix[count:, count:]
+        if rest.shape[0] == 0:
+            return ports
+        coupling = matrix[count:, :count].toarray()
+        return ports - matrix[:count, count:] @ splu(rest).solve(coupling)
+
+    def resistance(self, sources, sinks):
+        """Resistance in ohm from the pin to the sinks shorted together, and the layer that holds
+        the largest part of it (by the power that 1 A dissipates in each layer)."""
+        merge = self.ports(sources, [sinks])
+        matrix = self.laplacian(merge)
+        injected = np.zeros(matrix.shape[0])
+        injected[0] = 1.0
+        potential = splu(matrix).solve(injected)
+
+        tiles = np.where(merge >= 0, potential[np.maximum(merge, 0)], 0.0)
+        drop = tiles[self.start] - tiles[self.end]
+        share = np.bincount(self.tag, weights=self.conductance * drop * drop, minlength=len(self.tag_names))
+        return potential[0], self.tag_names[int(np.argmax(share))]
+
 
 def net_shapes(layout, cell, metal, point):
     """The shapes of the net under a point of a metal, on every metal and cut layer."""
@@ -510,12 +663,15 @@ def net_shapes(layout, cell, metal, point):
     return {name: extractor.shapes_of_net(net, regions[name], True) for name, _ in METALS + CUTS}
 
 
-def measure(gds, cell_name, groups_path=DEFAULT_GROUPS, lef=None, floor=FLOOR, only=None):
-    """Every group's check and each net's check of all its groups together.
+def survey(gds, cell_name, groups_path=DEFAULT_GROUPS, lef=None, floor=FLOOR, only=None, temperature=HOT):
+    """Every group's check and each net's check of all its groups together, with their
+    resistances at the temperature, and each net reduced to its pin and groups.
 
     only keeps the groups whose names start with it, for example those of one placed cell.
     """
-    limits = read_limits(lef or default_lef())
+    lef = lef or default_lef()
+    limits = read_limits(lef)
+    resistances = read_resistances(lef, temperature)
     table = read_groups(groups_path)
     layout, cell = read_cell(gds, cell_name)
     groups = cell_groups(layout, cell, table, cell_name)
@@ -525,7 +681,7 @@ def measure(gds, cell_name, groups_path=DEFAULT_GROUPS, lef=None, floor=FLOOR, o
             raise StrapError(f"no group of {cell_name} starts with {only}")
     contacts = device_contacts(layout, cell)
 
-    checks = []
+    checks, networks = [], []
     for net in sorted({group.net for group in groups}):
         labels = pin_labels(layout, cell, net)
         if not labels:
@@ -540,7 +696,7 @@ def measure(gds, cell_name, groups_path=DEFAULT_GROUPS, lef=None, floor=FLOOR, o
         if shapes is None:
             raise StrapError(f"{cell_name}: label {net} stands on no {metal}")
 
-        graph = NetGraph(shapes, limits, layout.dbu, floor)
+        graph = NetGraph(shapes, limits, layout.dbu, floor, resistances)
         sources = graph.nodes(metal, shapes[metal] & pins)
         if sources.size == 0:
             raise StrapError(f"{cell_name}: the pin shape of {net} holds no metal of the net")
@@ -559,12 +715,38 @@ def measure(gds, cell_name, groups_path=DEFAULT_GROUPS, lef=None, floor=FLOOR, o
                 checks.append(Check(cell_name, net, group.name, 0.0, group.current_ma, "no device contact on the net"))
                 continue
             cut, layer = graph.flow(sources, [nodes])
-            checks.append(Check(cell_name, net, group.name, cut, group.current_ma, layer))
+            checks.append(Check(cell_name, net, group.name, cut, group.current_ma, layer,
+                                *graph.resistance(sources, nodes)))
 
         total = sum(group.current_ma for group in own)
         carried, layer = graph.flow(sources, sinks, caps=[2.0 * group.current_ma for group in own])
-        checks.append(Check(cell_name, net, "all groups", carried, total, layer))
-    return checks
+        every = np.unique(np.concatenate(sinks))
+        checks.append(Check(cell_name, net, "all groups", carried, total, layer,
+                            *(graph.resistance(sources, every) if every.size else (math.nan, "-"))))
+
+        if all(nodes.size for nodes in sinks):
+            networks.append(Network(cell_name, net, [group.name for group in own],
+                                    branches(graph.reduce(sources, sinks), [group.name for group in own])))
+    return checks, networks
+
+
+def measure(gds, cell_name, groups_path=DEFAULT_GROUPS, lef=None, floor=FLOOR, only=None, temperature=HOT):
+    return survey(gds, cell_name, groups_path, lef, floor, only, temperature)[0]
+
+
+def branches(matrix, names):
+    """Resistors (first, second, ohm) that have the ports' conductance matrix, the pin as ground."""
+    scale = np.abs(matrix).max()
+    found = []
+    for k, name in enumerate(names):
+        pairs = [("pin", name, matrix[k].sum())]
+        pairs += [(name, names[j], -matrix[k, j]) for j in range(k + 1, len(names))]
+        for first, second, conductance in pairs:
+            if conductance < -1e-9 * scale:
+                raise StrapError(f"the reduced net has a negative branch from {first} to {second}")
+            if conductance > 1e-9 * scale:
+                found.append((first, second, 1.0 / conductance))
+    return found
 
 
 def report(checks):
@@ -573,7 +755,8 @@ def report(checks):
         verdict = "holds" if check.holds else "MISS"
         lines.append(f"{check.cell} {check.net:<4} {check.group:<24} cut {check.cut_ma:8.3f} mA  "
                      f"current {check.current_ma:7.3f} mA  ratio {check.ratio:6.2f}  "
-                     f"narrowest {check.layer:<10} {verdict}")
+                     f"narrowest {check.layer:<10} {verdict:<5}  "
+                     f"resistance {check.resistance_ohm:8.4f} ohm  mostly {check.resistive_layer}")
     return lines
 
 
@@ -586,9 +769,12 @@ def main(argv=None):
     parser.add_argument("--groups", default=str(DEFAULT_GROUPS), help="group table (TOML)")
     parser.add_argument("--lef", help="tech LEF with the DC limits (default: the kit's)")
     parser.add_argument("--floor", type=float, default=FLOOR, help="shortest side of a tile, um")
+    parser.add_argument("--temperature", type=float, default=HOT,
+                        help=f"temperature of the sheet resistances, C (default {HOT:g})")
     arguments = parser.parse_args(argv)
     try:
-        checks = measure(arguments.gds, arguments.cell, arguments.groups, arguments.lef, arguments.floor)
+        checks = measure(arguments.gds, arguments.cell, arguments.groups, arguments.lef, arguments.floor,
+                         temperature=arguments.temperature)
     except StrapError as error:
         print(f"supply_straps: error: {error}", file=sys.stderr)
         return 2
