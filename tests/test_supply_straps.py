@@ -1,8 +1,10 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -454,3 +456,173 @@ def test_ensil_amp_holds_every_group():
 def test_ensil_amp_feeds_the_reference():
     assert misses(drawn("ensil_amp", only="ensil_iref.")) == []
 
+
+# operating point with the straps: splitting the cells and wiring the reduced networks
+
+import strap_operating_point as operating  # noqa: E402
+from conftest import ngspice  # noqa: E402
+
+REFERENCE = """* a reference cut down to two units of each kind
+.subckt ensil_iref VDD VSS IBC IBO
+XMNA[1] NARROW_DRAIN PAIR_GATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 m=1
+XMNA[0] NARROW_DRAIN PAIR_GATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 m=1
+XMNB[0] PAIR_GATE PAIR_GATE WIDE_SOURCE VSS sg13_lv_nmos w=4u l=0.13u ng=4 m=1
+XRB WIDE_SOURCE VSS VSS rppd w=8u l=2u m=1 b=0
+XMPA[1] NARROW_DRAIN MIRROR_GATE VDD VDD sg13_lv_pmos w=80u l=1u ng=8 m=1
+XMPA[0] NARROW_DRAIN MIRROR_GATE VDD VDD sg13_lv_pmos w=80u l=1u ng=8 m=1
+XMPC[1] IBC MIRROR_GATE VDD VDD sg13_lv_pmos w=80u l=1u ng=8 m=1
+XMPC[0] IBC MIRROR_GATE VDD VDD sg13_lv_pmos w=80u l=1u ng=8 m=1
+XMSU START VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
+.ends
+"""
+
+RF = """.subckt ensil_out VDD VSS DRN IBO OUT LOAD
+XRL VDD LOAD VSS rppd w=14u l=7u m=1 b=0
+.ends
+.subckt ensil_bias VDD VSS IBC VG VC REPLICA STACK
+XMS GATE GATE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+.subckt ensil_rf VDD VSS VSSRF IBC IBO GIN SRC DRN OUT
+xbias VDD VSS IBC VG VC REPLICA STACK ensil_bias
+xout VDD VSS DRN IBO OUT LOAD ensil_out
+.ends ensil_rf
+"""
+
+
+def instance(text, name):
+    return next(line.split() for line in text.splitlines() if line.split() and line.split()[0] == name)
+
+
+def test_reference_rows_take_their_units():
+    text, added = operating.split_cells(REFERENCE + RF, ["ac", "cax"])
+    assert added["ensil_iref"] == ["VDD_PMOS_ROW0", "VDD_PMOS_ROW1", "VSS_MNA_ROW0", "VSS_MNA_ROW1", "VSS_RB"]
+    assert instance(text, "XMNA[1]")[3:5] == ["VSS_MNA_ROW0", "VSS_MNA_ROW0"]
+    assert instance(text, "XMNA[0]")[3:5] == ["VSS_MNA_ROW1", "VSS_MNA_ROW1"]
+    assert instance(text, "XRB")[1:4] == ["WIDE_SOURCE", "VSS_RB", "VSS_RB"]
+    assert instance(text, "XMPA[1]")[3] == "VDD_PMOS_ROW0" and instance(text, "XMPA[0]")[3] == "VDD_PMOS_ROW1"
+    assert instance(text, "XMPC[1]")[3] == "VDD_PMOS_ROW0" and instance(text, "XMPC[0]")[3] == "VDD_PMOS_ROW1"
+    # devices in no group stay on the pins
+    assert instance(text, "XMNB[0]")[3:5] == ["WIDE_SOURCE", "VSS"]
+    assert instance(text, "XMSU")[3] == "VDD"
+
+
+def test_rf_groups_take_their_blocks():
+    text, added = operating.split_cells(REFERENCE + RF, ["ac", "cax"])
+    assert added["ensil_rf"] == ["VSS_OUTPUT", "VSS_BIAS", "VDD_RL"]
+    assert instance(text, "xout")[1:3] == ["VDD_RL", "VSS_OUTPUT"]
+    assert instance(text, "xbias")[1:3] == ["VDD", "VSS_BIAS"]
+
+
+@pytest.mark.parametrize("rows, netlist, message", [
+    (["aac", "cax"], REFERENCE + RF, "XMPA: 2 instances against 3 places"),
+    (["ac", "cax"], REFERENCE.replace("XMPA[0] NARROW_DRAIN MIRROR_GATE VDD", "XMPA[0] NARROW_DRAIN MIRROR_GATE VSS")
+     + RF, "XMPA\\[0\\]: terminal 3 is VSS, not VDD"),
+    (["ac", "cax"], REFERENCE.replace("XRB WIDE_SOURCE VSS VSS", "XRB WIDE_SOURCE VDD VSS") + RF, "XRB"),
+    (["ac", "cax"], REFERENCE + RF.replace("xout VDD VSS DRN IBO OUT LOAD ensil_out\n", ""), "ensil_out"),
+    (["ac", "cax"], REFERENCE, "no subcircuit ensil_rf"),
+], ids=["row_count", "pmos_source", "rb_foot", "flat_rf", "no_rf"])
+def test_split_refuses_a_netlist_that_does_not_fit(rows, netlist, message):
+    with pytest.raises(operating.SplitError, match=message):
+        operating.split_cells(netlist, rows)
+
+
+def test_mirror_rows_of_the_drawn_reference():
+    rows = operating.mirror_rows()
+    assert len(rows) == 10
+    assert [sum(row.count(letter) for row in rows) for letter in "abcor"] == [64, 16, 64, 5, 4]
+
+
+@pytest.mark.parametrize("text", ["", "set mirror_rows {\n    xcacaz\n}\n"], ids=["none", "unknown_unit"])
+def test_garbled_mirror_rows_fail(tmp_path, text):
+    path = tmp_path / "ensil_iref.tcl"
+    path.write_text(text)
+    with pytest.raises(operating.SplitError, match="mirror_rows"):
+        operating.mirror_rows(path)
+
+
+RF_NETWORKS = [
+    supply_straps.Network("ensil_amp", "VSS", ["ensil_rf.output", "ensil_rf.bias"],
+                          [("pin", "ensil_rf.output", 6.0), ("ensil_rf.output", "ensil_rf.bias", 5.0),
+                           ("pin", "ensil_rf.bias", 3.0)]),
+    supply_straps.Network("ensil_amp", "VDD", ["ensil_rf.rl"], [("pin", "ensil_rf.rl", 4.0)]),
+]
+RF_ONLY = {"ensil_iref": [], "ensil_rf": ["VSS_OUTPUT", "VSS_BIAS", "VDD_RL"]}
+
+# each group drawing its own current from its supply node, 2 mA from the output stage's VSS,
+# 1 mA from the bias block's, and 1 mA into RL
+STAND_INS = """.subckt cparasitic PLUS MINUS c=1f
+c1 PLUS MINUS {c}
+.ends
+.subckt ensil_iref_split VDD VSS IBC IBO
+ribc IBC VSS 1k
+ribo IBO VSS 1k
+.ends
+.subckt ensil_rf_split VDD VSS VSSRF IBC IBO GIN SRC DRN OUT VSS_OUTPUT VSS_BIAS VDD_RL
+iout 0 VSS_OUTPUT 2m
+ibias 0 VSS_BIAS 1m
+irl VDD_RL 0 1m
+.ends
+"""
+
+
+def test_reduced_straps_give_each_group_its_rise(tmp_path):
+    deck = "\n".join([
+        "* reduced straps", STAND_INS, operating.amplifier(RF_NETWORKS, RF_ONLY),
+        "vdd VDD 0 1.2", "vss VSS 0 0",
+        "xamp VDD VSS VSSRF GIN SRC DRN OUT ensil_amp",
+        *(f"r{node} {node} 0 1k" for node in ("VSSRF", "GIN", "SRC", "DRN", "OUT")),
+        ".control", "op",
+        "print v(xamp.vss_output) v(xamp.vss_bias) v(xamp.vdd_rl)", ".endc", ".end", ""])
+    text = ngspice(deck, tmp_path)
+
+    # output and bias share 5 ohm between them: rises from the conductance matrix
+    conductance = np.array([[1 / 6 + 1 / 5, -1 / 5], [-1 / 5, 1 / 3 + 1 / 5]])
+    rise = np.linalg.solve(conductance, [2e-3, 1e-3])
+    assert operating.printed(text, "v(xamp.vss_output)") == pytest.approx(rise[0], rel=1e-6)
+    assert operating.printed(text, "v(xamp.vss_bias)") == pytest.approx(rise[1], rel=1e-6)
+    assert operating.printed(text, "v(xamp.vdd_rl)") == pytest.approx(1.2 - 4e-3, rel=1e-9)
+
+
+def test_group_currents_from_the_rises():
+    conductance = np.array([[1 / 6 + 1 / 5, -1 / 5], [-1 / 5, 1 / 3 + 1 / 5]])
+    rise = np.linalg.solve(conductance, [2.0, 1.0])
+    figures = {"vss_rise_rf_output_mv": rise[0], "vss_rise_rf_bias_mv": rise[1], "vdd_drop_rf_rl_mv": 4.0}
+    currents = operating.group_currents(RF_NETWORKS, figures)
+    assert currents == pytest.approx({"ensil_rf.output": 2.0, "ensil_rf.bias": 1.0, "ensil_rf.rl": 1.0}, rel=1e-9)
+
+
+def test_shorted_straps_join_each_group_to_its_pin():
+    text = operating.amplifier(RF_NETWORKS, RF_ONLY, short=True)
+    assert "\nr" not in text
+    assert {line for line in text.splitlines() if line.startswith("vshort")} == {
+        "vshort_vss_output VSS_OUTPUT VSS 0", "vshort_vss_bias VSS_BIAS VSS 0", "vshort_vdd_rl VDD_RL VDD 0"}
+
+
+@pytest.mark.parametrize("networks, message", [
+    (RF_NETWORKS[:1], "no strap feeds VDD_RL"),
+    (RF_NETWORKS + [supply_straps.Network("ensil_amp", "VSS", ["ensil_rf.core"], [("pin", "ensil_rf.core", 1.0)])],
+     "ensil_rf.core has no node"),
+    (RF_NETWORKS + [supply_straps.Network("ensil_amp", "VSS", ["ensil_iref.rb"], [("pin", "ensil_iref.rb", 1.0)])],
+     "VSS_RB, which no split cell has"),
+], ids=["unfed", "unknown_group", "extra_group"])
+def test_networks_that_do_not_fit_the_cells_fail(networks, message):
+    with pytest.raises(operating.SplitError, match=message):
+        operating.amplifier(networks, RF_ONLY)
+
+
+@pytest.mark.parametrize("plain, strapped, move", [(2.0, 2.04, 2.0), (2.04, 2.0, -1.960784)])
+def test_move_has_its_sign(plain, strapped, move):
+    assert operating.move_pct(plain, strapped) == pytest.approx(move, rel=1e-6)
+
+
+@pytest.mark.parametrize("plain", [0.0, float("nan")])
+def test_no_plain_current_fails(plain):
+    with pytest.raises(operating.MeasureError):
+        operating.move_pct(plain, 2.0)
+
+
+def test_operating_point_outside_signoff_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    run = subprocess.run([sys.executable, str(ROOT / "tools" / "strap_operating_point.py")],
+                         capture_output=True, text=True, env=environment, cwd=tmp_path)
+    assert run.returncode == 1 and "not run as a signoff command bench" in run.stdout
