@@ -594,8 +594,21 @@ def test_group_currents_from_the_rises():
 def test_shorted_straps_join_each_group_to_its_pin():
     text = operating.amplifier(RF_NETWORKS, RF_ONLY, short=True)
     assert "\nr" not in text
-    assert {line for line in text.splitlines() if line.startswith("vshort")} == {
-        "vshort_vss_output VSS_OUTPUT VSS 0", "vshort_vss_bias VSS_BIAS VSS 0", "vshort_vdd_rl VDD_RL VDD 0"}
+    assert {line for line in text.splitlines() if line.startswith("vhold")} == {
+        "vhold_vss_output VSS_OUTPUT VSS 0", "vhold_vss_bias VSS_BIAS VSS 0", "vhold_vdd_rl VDD_RL VDD 0"}
+
+
+def test_a_group_held_at_its_pin_takes_its_branches_there():
+    text = operating.amplifier(RF_NETWORKS, RF_ONLY, kept={"ensil_rf.bias", "ensil_rf.rl"})
+    lines = set(text.splitlines())
+    assert {"rvss_0 VSS VSS_OUTPUT 6"} & lines == set()
+    assert {"rvss_1 VSS VSS_BIAS 5", "rvss_2 VSS VSS_BIAS 3", "rvdd_0 VDD VDD_RL 4",
+            "vhold_vss_output VSS_OUTPUT VSS 0"} <= lines
+
+
+def test_parts_of_the_networks():
+    assert operating.parts(RF_NETWORKS) == {"rf": {"ensil_rf.output", "ensil_rf.bias", "ensil_rf.rl"},
+                                            "vss": {"ensil_rf.output", "ensil_rf.bias"}, "vdd": {"ensil_rf.rl"}}
 
 
 @pytest.mark.parametrize("networks, message", [

@@ -191,25 +191,34 @@ def group_node(group):
     raise SplitError(f"group {group} has no node in the split cells")
 
 
-def amplifier(networks, added, short=False):
+def amplifier(networks, added, short=False, kept=None):
     """ensil_amp on the split cells, each net's reduced straps between its pin and its groups.
 
     short joins every group to its pin through 0 V instead, to compare the split cells with
-    the plain ones.
+    the plain ones. kept names the groups whose straps stay; the others are held at their pin,
+    so a branch from a kept group to one of them runs to the pin.
     """
     lines = [".subckt ensil_amp VDD VSS VSSRF GIN SRC DRN OUT",
              f"xiref VDD VSS IBC IBO {' '.join(added['ensil_iref'])} ensil_iref_split",
              f"xrf VDD VSS VSSRF IBC IBO GIN SRC DRN OUT {' '.join(added['ensil_rf'])} ensil_rf_split",
              LINE_LOADS.rstrip()]
-    fed = {}
+    fed, held = {}, set()
     for network in networks:
         for number, (first, second, ohm) in enumerate(network.branches):
-            ends = [network.net if name == "pin" else group_node(name) for name in (first, second)]
-            fed.update({end: network.net for end in ends if end != network.net})
-            if not short:
+            ends = []
+            for name in (first, second):
+                if name == "pin":
+                    ends.append(network.net)
+                    continue
+                fed[group_node(name)] = network.net
+                if short or (kept is not None and name not in kept):
+                    held.add(group_node(name))
+                    ends.append(network.net)
+                else:
+                    ends.append(group_node(name))
+            if ends[0] != ends[1]:
                 lines.append(f"r{network.net.lower()}_{number} {ends[0]} {ends[1]} {ohm:.6g}")
-    if short:
-        lines += [f"vshort_{node.lower()} {node} {net} 0" for node, net in sorted(fed.items())]
+    lines += [f"vhold_{node.lower()} {node} {fed[node]} 0" for node in sorted(held)]
 
     nodes = {*added["ensil_iref"], *added["ensil_rf"]}
     if nodes != set(fed):
@@ -222,7 +231,7 @@ def amplifier(networks, added, short=False):
 
 # runs
 
-def deck(title, header, cells, amplifier_text, probes):
+def deck(title, header, cells, amplifier_text, probes, bias_check=True):
     """The LNA fixture around one ensil_amp, its operating point and the bias cross-check."""
     lets = []
     for figure, (pin, node) in probes.items():
@@ -232,7 +241,8 @@ def deck(title, header, cells, amplifier_text, probes):
     return "\n".join([
         f"* {title}", header, f".include {cells}", amplifier_text, f".include {FIXTURE}",
         "rsource RFIN_BOARD 0 50", ".control", "op", "let id_m1_ma = i(vm1) * 1e3", "print id_m1_ma",
-        "set id_op_ma = $&id_m1_ma", *lets, *prints, ".endc", f".include {BIAS_CHECK}", ".end", ""])
+        "set id_op_ma = $&id_m1_ma", *lets, *prints, ".endc",
+        f".include {BIAS_CHECK}" if bias_check else "", ".end", ""])
 
 
 def short_name(group):
@@ -247,6 +257,16 @@ def probes_of(networks):
     """Figure name: (pin, node) for the die's VSS rise and VDD drop at each group, in mV."""
     return {probe_name(network.net, group): (network.net, group_node(group).lower())
             for network in networks for group in network.groups}
+
+
+def parts(networks):
+    """Groups of each part whose straps alone are tried: each cell, and each net."""
+    found = {}
+    for network in networks:
+        for group in network.groups:
+            found.setdefault(group.split(".")[0].replace("ensil_", ""), set()).add(group)
+            found.setdefault(network.net.lower(), set()).add(group)
+    return found
 
 
 def group_currents(networks, figures):
@@ -303,6 +323,14 @@ def main():
                              f"the plain cells {id_plain:.6g} mA")
         figures = {figure: printed(strapped, figure) for figure in probes}
         move = move_pct(id_plain, id_strapped)
+
+        # each part's straps alone, operating point only
+        moves = {}
+        for part, kept in parts(networks).items():
+            text = run(folder, f"only_{part}", deck(f"ensil_amp split, with the straps of {part} alone", header,
+                                                    folder / "split.spice", amplifier(networks, added, kept=kept),
+                                                    {}, bias_check=False))
+            moves[part] = move_pct(id_plain, printed(text, "id_m1_ma"))
     except (supply_straps.StrapError, SplitError, MeasureError, OSError) as error:
         print(f"strap_operating_point: error: {error}")
         return 1
@@ -310,6 +338,8 @@ def main():
     print(f"id_m1_plain_ma = {id_plain:.6g}")
     print(f"id_m1_straps_ma = {id_strapped:.6g}")
     print(f"id_m1_move_pct = {move:.4g}")
+    for part, value in moves.items():
+        print(f"id_m1_move_{part}_only_pct = {value:.4g}")
     for figure, value in figures.items():
         print(f"{figure} = {value:.4g}")
     for group, current in group_currents(networks, figures).items():
