@@ -9,7 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+import strap_operating_point as operating  # noqa: E402
 import supply_straps  # noqa: E402
+from conftest import ngspice  # noqa: E402
 
 TOOL = ROOT / "tools" / "supply_straps.py"
 
@@ -459,8 +461,6 @@ def test_ensil_amp_feeds_the_reference():
 
 # operating point with the straps: splitting the cells and wiring the reduced networks
 
-import strap_operating_point as operating  # noqa: E402
-from conftest import ngspice  # noqa: E402
 
 REFERENCE = """* a reference cut down to two units of each kind
 .subckt ensil_iref VDD VSS IBC IBO

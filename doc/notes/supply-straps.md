@@ -1,6 +1,6 @@
 # Supply straps
 
-Every supply path from a pin to the devices that it feeds runs on metal that carries the path's ff_hot current at the kit's DC current-density limit with a factor of two in hand. Substrate and n-well tie strips only tie. tools/supply_straps.py measures this on the drawn GDS, and tests/test_supply_straps.py holds every drawn cell to it.
+Every supply path from a pin to the devices that it feeds runs on metal that carries the path's ff_hot current at the kit's DC current-density limit with a factor of two in hand. Substrate and n-well tie strips only tie. tools/supply_straps.py measures this on the drawn GDS, and tests/test_supply_straps.py holds every drawn cell to it. The same tool prints each group's resistance from the pin, which the note on supply strap resistance describes with its effect on M1's current.
 
 ## Limits
 
@@ -61,7 +61,7 @@ deck = "layout/supply_currents.sp"
 
 ## Results
 
-Cuts in mA on the drawn GDS, before the straps (2cd7766) and after them (bebd0fc). A check holds at a ratio of cut to current of 2 or more.
+Cuts in mA on the drawn GDS, before the straps (2cd7766) and after them (bebd0fc for ensil_iref, 52e2f53 for ensil_rf). A check holds at a ratio of cut to current of 2 or more.
 
 | Cell | Net | Group | Current | Cut before | Narrowest | Cut after | Narrowest |
 |---|---|---|---|---|---|---|---|
@@ -71,30 +71,19 @@ Cuts in mA on the drawn GDS, before the straps (2cd7766) and after them (bebd0fc
 | ensil_iref | VSS | all together | 1.145 | 0.30 | Metal1 | 2.29 (all) | none |
 | ensil_iref | VDD | each PMOS row | 0.190 to 0.217 | 2.00 | Via2 | 2.00 | Via2 |
 | ensil_iref | VDD | all together | 2.075 | 4.15 (all) | none | 4.15 (all) | none |
-| ensil_rf | VSS | output | 1.762 | 0.30 | Metal1 | 0.30 | Metal1 |
-| ensil_rf | VSS | bias | 0.863 | 0.30 | Metal1 | 0.30 | Metal1 |
-| ensil_rf | VSS | all together | 2.625 | 0.30 | Metal1 | 0.30 | Metal1 |
-| ensil_rf | VDD | rl | 1.705 | 2.80 | Metal4 | 2.80 | Metal4 |
+| ensil_rf | VSS | output | 1.762 | 0.30 | Metal1 | 8.40 | Via2 |
+| ensil_rf | VSS | bias | 0.863 | 0.30 | Metal1 | 13.2 | Metal2 |
+| ensil_rf | VSS | all together | 2.625 | 0.30 | Metal1 | 5.25 (all) | none |
+| ensil_rf | VDD | rl | 1.705 | 2.80 | Metal4 | 4.80 | Metal4 |
 
-ensil_amp gives the same figures for each group as the cell that holds it, so its ensil_iref groups hold and its ensil_rf groups miss. Before the straps, ensil_iref's MNA rows and RB reached VSS only along the 0.3 um tie strips of the pair array's ring.
+ensil_amp gives the same figures for each group as the cell that holds it, and every group holds there too (all VDD groups together 7.56 mA for 3.78 mA, all VSS groups 7.54 mA for 3.77 mA). Before the straps, ensil_iref's MNA rows and RB reached VSS only along the 0.3 um tie strips of the pair array's ring, and ensil_rf's output and bias groups along the 0.3 um tie strip that leaves its VSS pad.
 
 In ensil_iref, a Metal3 line 1 um wide over the tie strip below each pair row takes MNA's sources up through a Via2 at the end of each source stripe. The lower line runs on to RB's bottom head, which it reaches through a row of Via2, and joins the VSS pad. The upper line reaches the pad through a Metal4 strap 2 um wide beside the ring. ensil_amp places ensil_iref 20 um above ensil_rf's bounding box, so it follows ensil_rf as it grows, and its TopMetal2 straps (6 and 8 um) carry far more than the groups need.
 
-## What ensil_rf needs
-
-ensil_rf's test stands as an expected failure until its straps are drawn, and so does ensil_amp's whole test. The figures above come from ensil_rf as it is at 2cd7766.
-
-| Group | Current at ff_hot | Cut needed | Cut now | Where |
-|---|---|---|---|---|
-| output (M3, MD) | 1.762 mA | 3.52 mA | 0.30 mA | the 0.3 um tie strip that leaves the VSS pad down the left edge (x 1 to 1.3), and the rings after it |
-| bias (MR1, MS) | 0.863 mA | 1.73 mA | 0.30 mA | the same strip |
-| VSS together | 2.625 mA | 5.25 mA | 0.30 mA | the same strip |
-| rl (RL) | 1.705 mA | 3.41 mA | 2.80 mA | the Metal4 line 1.4 um wide at y 95.8 to 97.2, from the VDD strap to RL's foot; 1.71 um of Metal4 would do |
-
-The boxes of ensil_rf's groups in layout/supply_groups.toml follow ensil_rf as drawn at 2cd7766. A box that holds no contact of its net makes the check miss with "no device contact on the net".
+In ensil_rf, VSS comes down from a TopMetal1 trunk under the decoupling onto CF's bottom plates, and from there on metal5 to the output row's source bus and, over the core, to metal2 lines on the replica rows' tie strips. RL's VDD line on Metal4 is wide enough for 4.80 mA. The boxes of ensil_rf's groups in layout/supply_groups.toml were set on ensil_rf as drawn at 2cd7766. They still hold the groups' contacts, because the decoupling was added above the amplifier without moving it (MS, for example, stays at x 34, y 104). A box that holds no contact of its net makes the check miss with "no device contact on the net".
 
 ## Running it
 
-`python3 tools/supply_straps.py build/gds/ensil_iref.gds ensil_iref` prints one line for each group and net with the cut, the current, their ratio and the narrowest layer. It exits with 1 when a check misses, and its last line is then `supply_straps: ensil_iref: N of M supply checks miss twice their current`. It exits with 2, and says why, on a missing file, cell, pin label or pin shape, a layer without a limit in the LEF, or a group table that it cannot read.
+`python3 tools/supply_straps.py build/gds/ensil_iref.gds ensil_iref` prints one line for each group and net with the cut, the current, their ratio, the narrowest layer, the resistance from the pin and the layer that holds most of it. The resistance is taken at 125 C unless `--temperature` gives another. It exits with 1 when a check misses, and its last line is then `supply_straps: ensil_iref: N of M supply checks miss twice their current`. It exits with 2, and says why, on a missing file, cell, pin label or pin shape, a layer without a limit or a resistance in the LEF, a temperature that is not a number, or a group table that it cannot read.
 
 tests/faults/iref_strap_tie_width.patch draws the lower VSS line of ensil_iref 0.3 um wide. Each group alone still holds (mna_row0 1.20 mA, rb 0.89 mA), because the tie strips and the upper line share the load, but all groups together carry 2.07 of the 2.29 mA needed.
