@@ -431,18 +431,18 @@ foreach {x1 x2} {111.4 116.7 118.4 122.2 123.8 133.0 134.6 138.4 140.0 146.2} {
 
 set replica_ties [list [expr {$row_y(0) + $tie_below}] [expr {$row_y(1) + $tie_below}]]
 foreach yt $replica_ties {
-    rect metal2 [expr {$ring_left + 0.4}] [expr {$yt - 0.3}] [expr {$ring_right - 0.4}] [expr {$yt + 0.3}]
+    rect metal2 [expr {$ring_left + 0.4}] [expr {$yt - 0.5}] [expr {$ring_right - 0.4}] [expr {$yt + 0.7}]
 }
-set core_straps {57.0 63.0}
+set core_straps {56.5 63.5}
 for {set column 3} {$column < $columns - 5} {incr column 5} {
     set xc [expr {$core_x + $pitch * ($column + 2.5) + 1.17}]
-    lappend core_straps [expr {$xc - 3.5}] [expr {$xc + 3.5}]
+    lappend core_straps [expr {$xc - 4.75}] [expr {$xc + 4.75}]
 }
 lappend core_straps 162.0 168.0
 foreach {x1 x2} $core_straps {
-    rect metal5 $x1 [expr {[lindex $replica_ties 0] - 0.35}] $x2 97.6
+    rect metal5 $x1 [expr {[lindex $replica_ties 0] - 0.5}] $x2 97.6
     foreach yt $replica_ties {
-        stack 2 5 $x1 [expr {$yt - 0.35}] $x2 [expr {$yt + 0.35}]
+        stack 2 5 $x1 [expr {$yt - 0.5}] $x2 [expr {$yt + 0.7}]
     }
 }
 
@@ -468,6 +468,8 @@ set decap_pitch 23.5
 set decap_units 8
 set decap_right [expr {$decap_x + $decap_pitch * ($decap_units - 1) + 23.0}]
 set trunk_vss {151.5 157.5}
+set plane_top 192.0
+set plane_slit {175.0 177.0}
 set decap_row_y {159.0 171.0 183.0 200.0 212.0 224.0 236.0}
 set damped_first 3
 set resistor_y 195.5
@@ -525,7 +527,8 @@ for {set i 0} {$i < $decap_units} {incr i} {
             continue
         }
         rect metal5 $x1 [lindex $trunk_vss 0] $x2 [expr {$resistor_y + 0.375}]
-        stack 5 6 $x1 [lindex $trunk_vss 0] $x2 [lindex $trunk_vss 1]
+        stack 5 6 $x1 [lindex $trunk_vss 0] $x2 [lindex $plane_slit 0]
+        stack 5 6 $x1 [lindex $plane_slit 1] $x2 $plane_top
         rect metal5 $x1 [expr {$resistor_y + 1.755}] $x2 [expr {$last_row_y + 11.5}]
         foreach y $decap_row_y {
             stack 2 5 $x1 [expr {$y + 10.35}] $x2 [expr {$y + 11.1}]
@@ -538,8 +541,11 @@ for {set i 0} {$i < $decap_units} {incr i} {
 }
 
 # trunks
-rect metal6 1.0 [lindex $trunk_vss 0] [expr {$decap_right - 2.0}] [lindex $trunk_vss 1]
-stack 6 7 1.0 [lindex $trunk_vss 0] 7.0 [lindex $trunk_vss 1]
+# TopMetal1 needs a slit in anything wider than 30 um
+rect metal6 1.0 [lindex $trunk_vss 0] [expr {$decap_right - 2.0}] [lindex $plane_slit 0]
+rect metal6 1.0 [lindex $plane_slit 1] [expr {$decap_right - 2.0}] $plane_top
+rect metal7 1.0 [lindex $trunk_vss 0] 13.0 245.0
+stack 6 7 1.0 [lindex $trunk_vss 0] 13.0 $plane_top
 rect metal5 58.0 149.0 106.0 [lindex $trunk_vss 1]
 stack 5 6 58.0 [lindex $trunk_vss 0] 106.0 [lindex $trunk_vss 1]
 rect metal6 [expr {$decap_x - 0.5}] [lindex $trunk_vdd 0] 200.0 [lindex $trunk_vdd 1]
