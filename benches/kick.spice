@@ -1,7 +1,10 @@
-* A kick into GIN of 3 mA for about 50 ps, 1 ns into a run of 25 ns that starts from the settled
-* operating point. A deck includes the fixture and terminates RFIN_BOARD ahead of this file.
+* A kick into GIN of 120 fC, a sin^2 pulse of 4.8 mA peak and 50 ps, 1 ns into a run of 25 ns
+* that starts from the settled operating point. A deck includes the fixture and terminates
+* RFIN_BOARD ahead of this file.
 
-ikick 0 GIN dc 0 pulse(0 3m 1n 10p 10p 30p 1)
+* The pulse has no corners because a trapezoid's corner stopped the shorted run at ss_hot with
+* 'timestep too small'.
+bkick 0 GIN i = {(time > 1n && time < 1.05n) ? 4.8m * pow(sin(3.14159265 * (time - 1n) / 50p), 2) : 0}
 
 .control
 set wr_singlescale
