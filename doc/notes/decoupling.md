@@ -27,7 +27,7 @@ At l=2u the PMOS gives 12.35 fF/um2 and 6.4 nA/pF at tt, so the channel length m
 
 The kit's MOS models run quasi-static unless rfmode=1, and Magic's netlist does not set it. The plain bank in ac (tt, 0.35 to 2.44 GHz) shows 0.24 to 0.33 mohm of series resistance with rfmode=0, so no run of the project sees the channel. With rfmode=1 the same bank shows 1.22 ohm. A sweep of one device's fingers at rfmode=1 splits this into 22.6 ohm per device, which does not depend on the fingers and comes from the model's gate-contact term (rgo), and 107 ohm per finger of w=10u and l=1u, which grows with l as 87 ohm per um and is the channel. The drawn gate rails contact every finger, so the channel part is the one that applies. For the 384 fingers of the plain bank it is 0.25 ohm, and for the damped bank 0.19 ohm beside 5 ohm of rppd. The damping is therefore drawn as rppd, so that the simulations hold what the silicon will, and l=1u keeps the plain bank's own resistance small against its 1.3 ohm of reactance at 2.44 GHz. At l=2u it would be about 1 ohm.
 
-The metal from the pads to the rows adds an estimated 0.7 ohm to the plain bank (both TopMetal1 trunks fed from one end, the TopMetal2 VSS strap down the left edge and the metal5 stripes), which capacitance-only extraction does not show either. With it and the channel, the die's supply at 2.44 GHz would be near 1.3 ohm in place of 1.22.
+The metal from the pads to the rows adds an estimated 0.4 ohm to the plain bank, most of it in the TopMetal1 VDD trunk, which is fed from one end, and in the metal5 stripes. Capacitance-only extraction does not show it either. With it and the channel, the die's supply at 2.44 GHz would be near 1.3 ohm in place of 1.22.
 
 ## Sizing
 
@@ -47,33 +47,33 @@ The decoupling adds 105 um to ensil_rf, which is now 200 by 255 um, above the am
 
 | Region (y, um) | Contents |
 |---|---|
-| 151.5 to 157.5 | VSS trunk (TopMetal1) from the VSS pad's strap across the cell, and down onto CF's bottom plates at x 58 to 106 |
+| 151.5 to 192 | VSS trunk (TopMetal1) across the cell, down onto CF's bottom plates at x 58 to 106, and on as a plane over the plain bank with a slit at y 175 to 177, under a TopMetal2 strap 12 um wide from the VSS pad |
 | 159 to 194 | plain bank, three rows |
 | 195.5 to 197.6 | eight rppd units (10 by 1.27 um), one under each column |
 | 199 to 247 | damped bank, four rows |
 | 248.2 to 254.2 | VDD trunk (TopMetal1), joined to the VDD pad's strap |
 
-Each row holds eight units of `sg13_lv_pmos w 10 l 1 nf 16` (23 by 10.7 um) at a pitch of 23.5 um, with its n-well tie strip below it and its sources and drains joined on a metal2 band over the channels. The gate contacts of a row are joined by a metal1 rail with a metal2 rail over it. Four metal5 stripes cross every unit: two carry VDD from the upper trunk to every row's band, and two carry VSS from the lower trunk to the plain rows' gate rails. Above the resistors the second pair is cut and carries DAMP from the resistors' upper heads to the damped rows' rails. The rppd units stand outside the n-well between the banks, so their bulk is VSS as in the schematic.
+Each row holds eight units of `sg13_lv_pmos w 10 l 1 nf 16` (23 by 10.7 um) at a pitch of 23.5 um, with its n-well tie strip below it and its sources and drains joined on a metal2 band over the channels. The gate contacts of a row are joined by a metal1 rail with a metal2 rail over it. Four metal5 stripes cross every unit: two carry VDD from the upper trunk to every row's band, and two carry VSS from the lower trunk and the plane over them to the plain rows' gate rails. Above the resistors the second pair is cut and carries DAMP from the resistors' upper heads to the damped rows' rails. The rppd units stand outside the n-well between the banks, so their bulk is VSS as in the schematic.
 
 ## Results
 
-From `signoff sim signoff/ensil.toml supply_impedance kick_open kick_short -j 2` at commit 31ebd78, with ensil_iref and ensil_rf extracted (Magic, capacitance only), every bond wire 30% longer for the impedance and the stated package for the kicks:
+The impedance and leakage come from `signoff sim signoff/ensil.toml supply_impedance -j 2` at commit 7ef6ed1 and the kicks from `signoff sim signoff/ensil.toml kick_open kick_short -j 2` at commit 943162f, with ensil_iref and ensil_rf extracted (Magic, capacitance only), every bond wire 30% longer for the impedance and the stated package for the kicks:
 
 | Corner | Largest impedance (ohm) | At (GHz) | At 2.44 GHz (ohm) | Decoupling leakage (uA) | Kick, RFIN open (dB) | Kick, RFIN shorted (dB) |
 |---|---|---|---|---|---|---|
-| tt | 13.08 | 0.302 | 1.224 | 0.739 | -49.72 | -60.60 |
-| ss_cold | 12.94 | 0.302 | 1.251 | 0.116 | -50.65 | -57.02 |
-| ss_hot | 13.21 | 0.317 | 1.278 | 0.226 | -42.98 | -59.69 |
-| ff_cold | 12.99 | 0.302 | 1.180 | 2.020 | -59.18 | -63.09 |
-| ff_hot | 13.37 | 0.302 | 1.200 | 4.770 | -49.66 | -64.99 |
+| tt | 13.09 | 0.302 | 1.222 | 0.739 | -49.77 | -60.51 |
+| ss_cold | 12.95 | 0.302 | 1.248 | 0.116 | -50.68 | -56.96 |
+| ss_hot | 13.22 | 0.317 | 1.275 | 0.226 | -43.01 | -59.65 |
+| ff_cold | 13.00 | 0.289 | 1.178 | 2.020 | -59.25 | -63.04 |
+| ff_hot | 13.38 | 0.302 | 1.197 | 4.770 | -49.70 | -64.96 |
 
 The sweep has 50 points a decade, so the frequency of the peak is known to about 5%. The supply_impedance row (at most 20 ohm) holds with 6.6 ohm to spare at every corner, kick_open (at most -20 dB) with 23 dB at ss_hot and kick_short with 37 dB at ss_cold.
 
-The curves below were drawn by `python3 benches/supplymeas.py plot` from the five runs' supply_z.txt and from the run of the planted fault at tt (extracted, same commit with tests/faults/decoupling_removed.patch applied), which keeps only the MIM units.
+The curves below were drawn by `python3 benches/supplymeas.py plot` from the five runs' supply_z.txt and from the run of the planted fault at tt (extracted, commit 943162f with tests/faults/decoupling_removed.patch applied), which keeps only the MIM units.
 
 ![Die supply impedance](decoupling-impedance.png)
 
-tests/faults/decoupling_removed.patch leaves the decoupling out of both the schematic and the layout. On a copy of commit 31ebd78 with the patch applied, DRC and LVS of ensil_rf stay clean and the bench at tt (extracted) gives 47.2 ohm at 1.38 GHz and 17.6 ohm at 2.44 GHz, so the supply_impedance row catches it.
+tests/faults/decoupling_removed.patch leaves the decoupling out of both the schematic and the layout. On a copy of commit 943162f with the patch applied, DRC and LVS of ensil_rf stay clean and the bench at tt (extracted) gives 47.2 ohm at 1.38 GHz and 17.7 ohm at 2.44 GHz, so the supply_impedance row catches it.
 
 The leakage is the decoupling alone (xleak in the bench, from the schematic of ensil_decap), 6.6 nA/pF at tt and 42.6 nA/pF at ff_hot. A later power-down budget of 2 uA at tt and 20 uA at every corner keeps 1.3 uA and 15.2 uA for everything else.
 
@@ -81,13 +81,23 @@ The decoupling leaves the gain within 0.1 dB of the gain with ideal VDD and VSS 
 
 ## Supply straps and M1's bias
 
-The VSS and VDD straps of ensil_rf pass tools/supply_straps.py (ff_hot currents of layout/supply_groups.toml, build/gds/ensil_rf.gds at commit 31ebd78):
+The VSS and VDD straps of ensil_rf pass tools/supply_straps.py (ff_hot currents of layout/supply_groups.toml, resistance at 125 C, build/gds/ensil_rf.gds at commit 7ef6ed1):
 
-| Net | Group | Current (mA) | Cut (mA) | Narrowest |
-|---|---|---|---|---|
-| VSS | output (M3, MD) | 1.762 | 8.40 | Via2 |
-| VSS | bias (MR1, MS) | 0.863 | 13.2 | Metal2 |
-| VSS | all together | 2.625 | 5.25 of 5.25 needed | |
-| VDD | rl | 1.705 | 4.80 | Metal4 |
+| Net | Group | Current (mA) | Cut (mA) | Narrowest | Resistance (ohm) | Mostly |
+|---|---|---|---|---|---|---|
+| VSS | output (M3, MD) | 1.762 | 8.40 | Via2 | 2.73 | Via2 |
+| VSS | bias (MR1, MS) | 0.863 | 13.2 | Metal2 | 1.29 | Via1 |
+| VSS | all together | 2.625 | 5.25 of 5.25 needed | | 1.07 | Via1 |
+| VDD | rl | 1.705 | 4.80 | Metal4 | 4.47 | Metal4 |
 
-The straps' resistance from the VSS pin to the replica's sources is about 0.47 ohm shared with the output stage (the TopMetal2 strap down the left edge, the TopMetal1 trunk and CF's bottom plates) and 0.1 ohm of the replica's own (the metal5 straps over the core), by the kit's sheet resistances in Magic's extraction rules (tt: 88 mohm per square on Metal2 to Metal5, 18 on TopMetal1, 11 on TopMetal2; the worst case 103, 21 and 15 gives 0.58 ohm shared). An operating point of the schematic (commit 52e2f53) with these resistances between the VSS pin and the bias and output stages' VSS, and 0.17 ohm of the output stage's own, moves M1's current by 1.20% at tt, 1.26% at ss_cold, 1.24% at ss_hot, 1.36% at ff_cold and 1.32% at ff_hot (the worst-case values at the slow corners), under the 2% that the straps are held to.
+The straps as first drawn (commit 52e2f53) gave the bias group 2.12 ohm, 1.14 ohm of it shared with the output stage, and with every cell's straps M1's current moved by 2.44% at ff_hot (the note on supply strap resistance). The TopMetal1 trunk now goes on as a plane over the plain bank under a TopMetal2 strap 12 um wide, the metal5 straps over the core are 9.5 um wide and the metal2 lines on the replica rows' tie strips 1.2 um tall. The strap_operating_point bench (layout/strap_operating_point.toml, schematic cells with the GDS of commit 7ef6ed1) then gives:
+
+| Corner | M1 without the straps (mA) | M1 with them (mA) | Move (%) | ensil_rf's straps alone (%) | Bias group's VSS rise (mV) | Output group's VSS rise (mV) |
+|---|---|---|---|---|---|---|
+| tt | 2.5585 | 2.5739 | +0.60 | +1.54 | 1.23 | 3.49 |
+| ss_cold | 1.8781 | 1.8879 | +0.52 | +1.15 | 0.77 | 2.34 |
+| ss_hot | 2.4802 | 2.4923 | +0.49 | +1.61 | 1.43 | 3.54 |
+| ff_cold | 2.7404 | 2.7595 | +0.70 | +1.48 | 1.13 | 3.62 |
+| ff_hot | 3.4909 | 3.5138 | +0.66 | +2.06 | 2.03 | 5.24 |
+
+The move stays under 2% at every corner. ensil_rf's straps alone would give 2.06% at ff_hot, of which the reference's own VSS rise takes 1.4% back. Most of the bias group's remaining resistance is Via1, mainly the single cut that joins each MR1 source stripe to its device, which the rows' procedure draws.

@@ -26,7 +26,7 @@ ensil_rf is drawn as one cell of 200 by 255 um with its lower left corner at (0,
 | x 108 to 129, y 112 to 142 | RB between two dummy bars, under a VDD decoupling unit of 16 by 28 um |
 | x 129 to 166, y 112 to 149 | CO, four 17.5 um units, with the OUT pad (x 170 to 182) at the top edge |
 | x 169 to 200, y 98 to 129 | CC |
-| x 0 to 200, y 151 to 255 | VSS trunk, the decoupling's seven PMOS rows and eight rppd units, VDD trunk (see the note on the decoupling) |
+| x 0 to 200, y 151 to 255 | VSS trunk and plane, the decoupling's seven PMOS rows and eight rppd units, VDD trunk (see the note on the decoupling) |
 
 | Port | Layer | Place (um) |
 |---|---|---|
@@ -81,7 +81,7 @@ Each core row holds 32 main and 8 replica groups, which gives 64 M1 with 16 MR1 
 | LOAD | metal3 drain bus of the output row, four metal4 straps (columns 2, 4, 8 and 10) to a metal4 to TopMetal1 bar, CO's top plates, and RL's upper head through a stack into the bar |
 | OUT | CO's bottom plates (metal5), a stack to the TopMetal2 pad |
 | VDD | TopMetal2 down the right edge to CTR's bottom plate, TopMetal1 to RQ and the decoupling, a metal4 line 2.4 um wide over the core's ring to RL's lower head, a TopMetal1 trunk along the top edge to the decoupling's rows, a 2 um TopMetal2 strip over CO to the decoupling unit over RB, and TopMetal2 along the bottom edge to the unit below CIN |
-| VSS | a TopMetal2 strap down the left edge to a TopMetal1 trunk at y 151.5 to 157.5, onto CF's bottom plates (metal5) at x 58 to 106, from there on metal5 over the output row with stacks onto its source bus, and nine metal5 straps over the core with stacks onto metal2 lines laid on the two replica rows' tie strips; MS's source by a metal2 line to CF's bottom plates. The tie strips and rings only tie |
+| VSS | a TopMetal2 strap down the left edge (6 um at the pad, 12 um below y 245) to a TopMetal1 trunk and plane at y 151.5 to 192, onto CF's bottom plates (metal5) at x 58 to 106, from there on metal5 over the output row with stacks onto its source bus, and nine metal5 straps (9.5 um) over the core with stacks onto metal2 lines 1.2 um tall laid on the two replica rows' tie strips; MS's source by a metal2 line to CF's bottom plates. The tie strips and rings only tie |
 | bias nets | metal3 tracks in the bias block and metal4 lanes beside the core |
 
 ## Passives
@@ -163,3 +163,4 @@ DRC finds no violation, LVS matches the 284 devices of the schematic and its 8 p
 | M2.b notch | the stack that takes VSS to that unit's bottom plate stopped 0.2 um short of the dummy bar's head | the stack moved down, 0.25 um from the head |
 | Gain of 16.98 dB at ss_hot and 17.98 dB at ss_cold on the extracted cell | CTR and CEX were sized on the schematic, and the 223 fF of wiring on DRN pulled the tank to 2.30 GHz at tt and 2.24 GHz at the slow corners | CTR 19.5 um and CEX 13.5 um, with the straps to CTR extended (note on the core retune for the drawn wiring) |
 | M5.b notch at (56.5, 97.55) | the stack that takes MS's source onto CF's bottom plates stopped 0.1 um below the plates' edge, 0.2 um in from their corner | the stack starts at the plates' edge and reaches their height |
+| Slt.c.TM1, and then TM1.b at the slit | the VSS plane of TopMetal1 over the plain bank was 40.5 um wide, and the stripes' TopVia1 stacks then bridged its slit 1.2 um from the TopMetal2 strap's own stack | a slit at y 175 to 177, with the stripes' stacks stopping at its edges |
