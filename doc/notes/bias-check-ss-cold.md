@@ -20,4 +20,4 @@ The bias has not settled at 3.9 us at the slow corners. In a 12 us transient of 
 
 ## Fix
 
-Open. The transient should run to 8 us and the current be taken at 7.9 us. With that change, made in a local copy of the include, the operating point and the transient agree within 0.03% at all five corners (ac, sp and noise benches, commit 277e249, extracted), and the ss_cold figures of package-retune.md were made with it. benches/bias_check.spice itself still takes the current at 3.9 us.
+benches/bias_check.spice now runs its transient to 6 us and takes the current at 5.9 us, where ss_cold is 0.4% short. At commit 5f21e92 (extracted) the three benches run at ss_cold with M1 at 1.878 mA from the operating point and 1.870 mA from the transient, and give the same figures as the earlier runs that took the current at 7.9 us in a local copy of the include.

@@ -13,7 +13,7 @@ L, Q and R are at 2.44 GHz, tt and 27 C, as `make coils` prints them. The mutual
 
 ## Results
 
-The figures come from `signoff sim signoff/ensil.toml ac noise sp` at commit 9e17333 on the extracted cells (Magic, capacitance only), with the coils' fitted models. The ss_cold figures come from the same benches with the bias cross-check taken at 7.9 us in a local copy of its include, because at 3.9 us the check stops all three benches at that corner (bias-check-ss-cold.md).
+The figures come from `signoff sim signoff/ensil.toml ac noise sp` at commit 9e17333 on the extracted cells (Magic, capacitance only), with the coils' fitted models. At ss_cold the bias cross-check of that commit stopped the benches (bias-check-ss-cold.md), and the ss_cold row comes from the same benches at commit 5f21e92, whose cross-check settles longer and whose cells and coils are those of 9e17333.
 
 | Corner | Gain (dB) | Worst S11 in band (dB) | S11 minimum (GHz) | NF (dB) | mu_min | mu_band_min (GHz) | Supply to OUT (dB) |
 |---|---|---|---|---|---|---|---|

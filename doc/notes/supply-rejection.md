@@ -25,6 +25,23 @@ Each was run with the supply ac step of the ac bench at tt, on the deck that sig
 
 On the schematic the same diagnostics give -1.81 dB as drawn, -10.07 dB with CVC on SRC, -2.78 dB with M1's bulk on SRC and -15.81 dB with both. Two VSS bond wires in parallel (0.5 nH) give +0.67 dB on the extracted cells, which the stated package does not allow.
 
+## Wire ratio
+
+With the retuned coils (commit 9e17333, extracted) the figure is +2.86 to +4.98 dB over the corners and +4.70 dB at tt. It follows the ratio of the VSS and VDD wires and not their common length. Scratch copies of the ac deck at tt on the same cells, with the wires set as listed:
+
+| VDD wire (nH) | VSS wire (nH) | VSSRF wires (nH) | Supply to OUT (dB) |
+|---|---|---|---|
+| 1 | 1 | 0.5 | +4.70 |
+| 0.7 | 0.7 | 0.35 | +4.75 |
+| 1.3 | 1.3 | 0.65 | +4.72 |
+| 1 | 0.5 | 0.5 | +1.28 |
+| 1 | 0.5 | 0.25 | +1.74 |
+| 1 | 1 | 0.25 | +5.18 |
+| 0 | 1 | 0.5 | +10.31 |
+| 1 | 0 | 0.5 | -13.31 |
+
+The rows with every wire scaled are the runs of bond-wire-spread.md. Returning the RFIN ESD diode to VSS instead of VSSRF moved the figure by 0.35 dB. The same ripple of the die's VSS takes about 7 ohm off the real part of the input, which the coils make up (package-retune.md).
+
 ## Result
 
 The row stays unmet and is listed in signoff/pending. To reach -15 dB, M1's gate-source voltage would have to carry less than -39 dB of the board's ripple while the substrate under it moves by -5.3 dB, which no return of CVC gives and which the shared substrate of SG13G2's thin-oxide NMOS does not allow. Returning CVC to VSSRF is the one change that helps and keeps the other rows, and it stays open as a layout change.
