@@ -14,4 +14,4 @@ ensil_package scales the inductance of every bond wire with its parameter bond. 
 
 Every figure comes from the ac, noise and sp benches at tt, commit 9e17333, on the extracted cells (Magic, capacitance only) with the drawn decoupling and the coils' fitted models. The column for bond = 1.0 is `signoff sim signoff/ensil.toml ac noise sp`. The other two come from `signoff sim` on a scratch configuration equal to signoff/ensil.toml whose three benches are copies that differ only in the fixture's ensil_package instance, which sets bond. M1 draws 2.559 mA in all three.
 
-The wires move the input's series resonance, so the S11 minimum follows the length of the wires by about 0.25 GHz per 30%, while the worst S11 in the band stays below -13.6 dB. The supply figure does not follow the wires' common length, because it is set by the ratio of the VSS and VDD wires (supply-rejection.md).
+The wires move the input's series resonance, so the S11 minimum moves by about 0.08 GHz for each 30% of wire length, while the worst S11 in the band stays below -13.6 dB. The supply figure does not follow the wires' common length, because it is set by the ratio of the VSS and VDD wires (supply-rejection.md).
