@@ -1,6 +1,8 @@
 # ENSIL
 
-ENSIL is a 2.44 GHz low-noise amplifier for the receiver of an industrial wireless sensor transceiver, delivered as hard IP on IHP SG13G2. It takes a 50 ohm antenna-side input, drives a mixer input of 200 fF in parallel with 2 kohm, and runs from one 1.08 to 1.32 V supply between -40 and 125 C. It carries its own constant-gm current reference and bias distribution. The core is an inductively degenerated cascode, and a common-source stage drives the mixer. Three cells are drawn in Magic: ensil_iref (the reference), ensil_rf (bias, core and output stage, with every RF route and the coils' landing pads) and ensil_amp, which places the two and joins their bias lines and supplies. The coils stay outside the layout as their fitted models.
+ENSIL is a 2.44 GHz low-noise amplifier for the receiver of an industrial wireless sensor transceiver, delivered as hard IP on IHP SG13G2. It takes a 50 ohm antenna-side input, drives a mixer input of 200 fF in parallel with 2 kohm, and runs from one 1.08 to 1.32 V supply between -40 and 125 C. It carries its own constant-gm current reference and bias distribution. The core is an inductively degenerated cascode, and a common-source stage drives the mixer. Three cells are drawn in Magic: ensil_iref (the reference), ensil_rf (bias, core and output stage, 112 pF of supply decoupling, every RF route and the coils' landing pads) and ensil_amp, which places the two and joins their bias lines and supplies. The coils stay outside the layout as their fitted models.
+
+Every RF figure holds for the die in the package that the datasheet states: one bond wire of 1 nH and 0.1 ohm on each of RFIN, VDD and VSS, and two on VSSRF, the return of the source coil and of the RFIN diode to ground, which has its own wires and taps no substrate. Supplies run on straps sized for their worst-corner current at the kit's current-density limit with a factor of two in hand, which tools/supply_straps.py checks on each drawn cell.
 
 The three spiral coils are not single-frequency pi models. They come from the project's own coil tool, spiral, which computes each coil from its drawn geometry with the distributed closed-form method of Krafesik and Dawson (an image spiral in the ground plane, and every mutual weighted by the phase lag between its segments), adds the silicon substrate, and fits a broadband subcircuit for ngspice. The coupling between the three coils at their placement on the die is in the model too, so input match and gain follow the drawn coils.
 
@@ -20,7 +22,7 @@ The three spiral coils are not single-frequency pi models. They come from the pr
    +----------------------+-----------------------------------------------------+---------+
                           | IBC         | SRC                                   | IBO
                           |         [ coil_ls ]                                 |
-                          |            VSS                                      |
+                          |           VSSRF                                     |
                        +--+-----------------------------------------------------+--+
                        | ensil_iref  constant-gm beta multiplier with start-up       |
                        +-------------------------------------------------------------+
@@ -103,6 +105,7 @@ The project needs `signoff`, the sign-off tool of this design flow, which checks
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground and substrate |
+| VSSRF | ground | return of the source coil and of the RFIN diode to ground, on two bond wires of its own |
 | RFIN | input | from the 50 ohm antenna side, through the pad with its 2 kV ESD pair |
 | OUT | output | to the mixer input, 200 fF in parallel with 2 kohm, AC coupled |
 

@@ -103,11 +103,11 @@ Figures at 2.44 GHz at the typical corner and 27 C, from the computed two-port w
 
 | Coil | Outer, width, spacing, turns | L | Q | R | Self-resonance | Fit error in S |
 |---|---|---|---|---|---|---|
-| coil_lg | 220, 10, 2 um, 5.75 | 6.459 nH | 16.7 | 5.94 ohm | 14.37 GHz | 0.0215 to 28.8 GHz |
-| coil_ls | 225, 24, 2 um, 2.5 | 1.354 nH | 33.4 | 0.62 ohm | 31.20 GHz | 0.0231 to 62.4 GHz |
+| coil_lg | 220, 8.75, 2 um, 4.75 | 6.024 nH | 16.9 | 5.45 ohm | 15.00 GHz | 0.0168 to 31.2 GHz |
+| coil_ls | 225, 16, 2 um, 1.5 | 0.997 nH | 26.2 | 0.58 ohm | 37.55 GHz | 0.0264 to 76.8 GHz |
 | coil_ld | 250, 16, 2 um, 3.5 | 3.434 nH | 23.3 | 2.26 ohm | 18.50 GHz | 0.0222 to 38.4 GHz |
 
-R includes the loss of the P1 arm into the substrate, which is more than half of it for coil_lg. The metal alone (the series branch, Re(-1/Y12)) is 2.46, 0.47 and 1.15 ohm. The geometries came from a sweep of outer size, width, spacing and turns for the highest Q at the target inductance, with the inner opening kept to at least 0.4 of the outer size, because the model has no proximity loss in the inner turns.
+R includes the loss of the P1 arm into the substrate, which is more than half of it for coil_lg. The first geometries came from a sweep of outer size, width, spacing and turns for the highest Q at the target inductance, with the inner opening kept to at least 0.4 of the outer size, because the model has no proximity loss in the inner turns. coil_lg and coil_ls were then sized again, at the same outer size, for the RFIN and VSSRF bond wires of the package that lie in series with them ([notes/package-retune.md](notes/package-retune.md)).
 
 ## Coupling and placement
 
@@ -134,15 +134,15 @@ At rotation 0 a clockwise coil has P1 at its upper left corner, entering the top
 | Port | Connection |
 |---|---|
 | RFIN, GIN | P1 and P2 of coil_lg |
-| SRC, VSS | P1 and P2 of coil_ls |
+| SRC, VSSRF | P1 and P2 of coil_ls |
 | VDD, DRN | P1 and P2 of coil_ld |
 | VSS | also SUB of every coil |
 
-The subcircuit holds the three fitted networks unchanged, with every element and inner node suffixed by _lg, _ls or _ld. Each pair's mutual is split over the first and second half of each path, like the segment capacitances, and the four parts couple the series inductors la and lb of the two coils through K elements, so the K mutuals of a pair add up to the computed M at 2.44 GHz. The skin-branch inductors are not coupled. The tool then checks that the inductance matrix with the mutuals is positive definite and that the Hermitian part of the five-port admittance to VSS has no negative eigenvalue from 1 MHz to 40 GHz, and stops with an error otherwise. It prints M and k of each pair and the mutual between the terminals of the combined model at 2.44 GHz, which the arm capacitances raise by a few percent, as they raise each coil's own L.
+The subcircuit holds the three fitted networks unchanged, with every element and inner node suffixed by _lg, _ls or _ld. Each pair's mutual is split over the first and second half of each path, like the segment capacitances, and the four parts couple the series inductors la and lb of the two coils through K elements, so the K mutuals of a pair add up to the computed M at 2.44 GHz. The skin-branch inductors are not coupled. The tool then checks that the inductance matrix with the mutuals is positive definite and that the Hermitian part of the six-port admittance to VSS has no negative eigenvalue from 1 MHz to 40 GHz, and stops with an error otherwise. It prints M and k of each pair and the mutual between the terminals of the combined model at 2.44 GHz, which the arm capacitances raise by a few percent, as they raise each coil's own L.
 
 ### ENSIL floor plan
 
-The transistor block (200 by 150 um) has GIN on its left edge, SRC on its lower edge and DRN on its right edge. coil_lg and coil_ld are centred on its height, left and right of it, so that the underpasses from their inner ends run straight to GIN and DRN. coil_ls is centred below it, 75 um down, because its upper corners must clear the lower corners of coil_lg and coil_ld by 30 um.
+The block is ensil_rf (200 by 255 um), with GIN on its left edge, SRC and VSSRF on its lower left corner, DRN on its right edge and the decoupling rows in its upper 105 um. The origin lies at the height of GIN and DRN, 75 um above the block's lower edge. coil_lg and coil_ld are centred on GIN and DRN, left and right of the block, so that the underpasses from their inner ends run straight to them. coil_ls is centred below the block, because its upper corners must clear the lower corners of coil_lg and coil_ld by 30 um.
 
 | Coil | Centre | Rotation, winding | P1 lead |
 |---|---|---|---|
@@ -152,11 +152,11 @@ The transistor block (200 by 150 um) has GIN on its left edge, SRC on its lower 
 
 | Pair | M at 2.44 GHz | k | Terminal M of the model |
 |---|---|---|---|
-| coil_lg, coil_ls | 22.99 pH | 0.0080 | 23.51 pH |
-| coil_lg, coil_ld | -0.40 pH | -0.0001 | -0.41 pH |
-| coil_ls, coil_ld | 1.58 pH | 0.0007 | 1.59 pH |
+| coil_lg, coil_ls | 23.20 pH | 0.0097 | 23.57 pH |
+| coil_lg, coil_ld | -0.57 pH | -0.0001 | -0.58 pH |
+| coil_ls, coil_ld | -2.20 pH | -0.0012 | -2.23 pH |
 
-The current in coil_ld is nearly opposite to the input current and about ten times larger (-9.3 + j2.4 times it at 2.44 GHz and tt, from the change of the input impedance with 50 pH between coil_lg and coil_ld). A mutual M between coil_ld and the gate loop (coil_lg or coil_ls) therefore adds about -j9.3 omega M - 2.4 omega M in series with the input, so a positive M moves the input resonance up and lowers the input resistance. At tt the match of the uncoupled amplifier is best at 2.47 GHz, so a positive M is the harmful sign there. In the ac testbench at tt, +20 pH between coil_lg and coil_ld raised the worst S11 in the band from -21.5 to -20.2 dB and -20 pH lowered it to -23.3 dB. The winding and rotation of coil_ld were chosen to make its mutual with coil_lg negative and both its mutuals with the gate loop small. coil_lg and coil_ls are wound in opposite senses, so their mutual is positive and adds omega_T M to the input resistance, like a little more source inductance. With this placement the worst S11 in the band came out 0.1 to 0.9 dB better than with uncoupled coils over the five corners, and the gain 0.05 to 0.07 dB lower.
+The current in coil_ld is nearly opposite to the input current and about ten times larger (-9.3 + j2.4 times it at 2.44 GHz and tt, from the change of the input impedance with 50 pH between coil_lg and coil_ld). A mutual M between coil_ld and the gate loop (coil_lg or coil_ls) therefore adds about -j9.3 omega M - 2.4 omega M in series with the input, so a positive M moves the input resonance up and lowers the input resistance. In the first layout, before the package, the match of the uncoupled amplifier was best at 2.47 GHz at tt, so a positive M was the harmful sign there. In the ac testbench at tt, +20 pH between coil_lg and coil_ld raised the worst S11 in the band from -21.5 to -20.2 dB and -20 pH lowered it to -23.3 dB. The winding and rotation of coil_ld were chosen to make its mutual with coil_lg negative and both its mutuals with the gate loop small. coil_lg and coil_ls are wound in opposite senses, so their mutual is positive and adds omega_T M to the input resistance, like a little more source inductance. With this placement and the package, the worst S11 in the band comes out 0.2 to 0.5 dB better than with uncoupled coils over the five corners, and the gain 0.05 to 0.07 dB lower (ac bench, extracted, [notes/package-retune.md](notes/package-retune.md)).
 
 Rotation matters as much as the winding sense. The path of an open spiral runs from its outer corner to its centre, and that net displacement couples with the other coils' displacements and falls off far more slowly than the coupling of the turns. Over the 64 combinations of rotation and winding of coil_lg and coil_ld, their mutual across the block ranged from -44 to +42 pH. The chosen rotations make the displacement of coil_lg perpendicular to those of coil_ls and coil_ld. The leads and underpasses that close each path are not in the sum, so the figures hold only for leads that run as the table describes.
 
