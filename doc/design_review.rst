@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case found by reading the plan against the specification, the fix that the design now carries, and the test or run that shows the fix. Results name the run that produced them. Rows R1 to R11 come from the first review of the plan, rows S1 to S3 from a second one. Rows T1 to T8 were found by simulating the first whole circuit (five corners, crossings at 1.08 V, two-tone and compression runs, start-up from 10 ns to 1 ms ramps, .noise contributions), and rows F1 to F4 by reading the revised layout and model plan against the sign-off tool's rules. Severity is given with each case.
+Each row is a failing case found by reading the plan against the specification, the fix that the design now carries, and the test or run that shows the fix. Results name the run that produced them. Rows R1 to R11 come from the first review of the plan, rows S1 to S3 from a second one. Rows T1 to T8 were found by simulating the first whole circuit (five corners, crossings at 1.08 V, two-tone and compression runs, start-up from 10 ns to 1 ms ramps, .noise contributions), and rows F1 to F4 by reading the revised layout and model plan against the sign-off tool's rules. Rows U1 to U16 come from a review of the signed-off amplifier that put the die in a package and read its supply wiring, and row G1 from the review of the plan that answers it. Only the rows that the package, ground and supply work closes are listed here. Severity is given with each case.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,43 @@ Each row is a failing case found by reading the plan against the specification, 
      - The model bench drives GIN and DRN at 2.44 GHz at three levels each and takes a2 from the second harmonic and a3 from the change of the tone's transfer with level. The gate-bias networks (r_g, c_f, r_f and r_b) are in the model, since two tones 10 MHz apart see them.
      - model_iip3_stretch at every corner, and make model-check (the model's two-tone intercept against the transistors' at tt, within 1 dB)
      - met: model IIP3 -5.86 dBm against -6.28 dBm on the extracted transistors at tt, 0.42 dB apart (make model-check, 2026-12-25); -9.80 to -5.86 dBm on the model over the five corners
+   * - U1
+     - Every VSS path of ensil_rf from its pin to the rings and devices ran on 0.3 um Metal1 substrate-tie strips, about six times the kit's limit of 1 mA per um at 1.9 mA, with about 38 ohm that lifted the internal VSS by 70 mV and raised M1's current from 2.56 to about 6 mA. ensil_iref's ring hung on the same kind of strip. Severity: high.
+     - VDD and VSS run on straps from each pin to each device group, sized for the group's ff_hot current at the kit's DC limit with a factor of two in hand; tie strips only tie. ensil_rf's VSS comes down a TopMetal2 strap 12 um wide onto a TopMetal1 plane and metal5 straps over the core, and ensil_iref's MNA rows and RB reach the VSS pad on 1 um Metal3 lines (doc/notes/supply-straps.md).
+     - tools/supply_straps.py on each drawn GDS (narrowest cut of each net from its pin to each group, and all groups together) in tests/test_supply_straps.py, with known-answer cases; the planted fault tests/faults/iref_strap_tie_width.patch, which the check catches (signoff/ensil_iref.toml); tools/strap_operating_point.py, an operating point with the straps' resistance in place (doc/notes/supply-strap-resistance.md)
+     - met: every group holds at least twice its ff_hot current; M1's current moves by 0.49 to 0.70% over the five corners with the straps' resistance at 125 C (schematic cells, commit 7ef6ed1)
+   * - U3
+     - coil_ls returned to an ideal ground in every bench, and ensil_rf had no ground landing for it.
+     - coil_ls and the RFIN diode to ground return to VSSRF, a pin of its own landed on TopMetal2 at ensil_rf's lower left corner beside SRC and bonded on two wires to the board's ground. VSSRF taps no substrate.
+     - every RF bench through benches/lna_fixture.spice and benches/package.spice; LVS of ensil_rf and ensil_amp with VSSRF as a port
+     - met, see the README's results
+   * - U9
+     - The stability row's smallest mu (1.064 to 1.074 at 0.1 GHz) was 1/abs(S22) of the 2 kohm mixer resistor, so the row could not see an oscillation where the amplifier has gain.
+     - The sp bench sweeps 1 MHz to 20 GHz, and rfmeas.py prints mu_band_min, the smaller of mu and mu' over the frequencies where abs(S21) is above 1. The row stability_band holds it to 1.2 or more.
+     - tests/test_rfmeas.py (an attenuator with no gain fails, a hand-worked mu', the smaller picked in both orders); the stability_band row at every corner
+     - met: 1.427 to 1.712 over the five corners (sp bench, extracted, commit 9e17333, doc/notes/package-retune.md)
+   * - U10
+     - Supply current and power were given at tt only, while ff_hot drew 7.26 mA (9.57 mW).
+     - The power bench prints the supply current drawn from the board, and the row supply_current holds it at every corner to 8 mA; the datasheet gives min, typ and max.
+     - supply_current at every corner
+     - see the README's results
+   * - U11
+     - The gm bench kept its typical run in build/gm_typical across runs, keyed on text that left out the kit's model files.
+     - The typical run (op and ac) is made afresh in each run's own folder, and benches/gm.py and benches/model.py run ngspice and read its figures through benches/spicerun.py. The bias cross-check is one include at 5% (benches/bias_check.spice).
+     - tests/test_gm.py::test_every_run_is_made_afresh_in_the_run_folder
+     - passes
+   * - U15
+     - With the die's one VSS bonded through 0.5 nH, mu fell to 0.073 at 2.51 GHz, and with 1 nH a kick with RFIN shorted oscillated at 1 V peak to peak, because coil_ls, the output stage, the load and the ESD pair shared the wire. Severity: high.
+     - coil_ls and the RFIN diode to ground return on VSSRF, and 112 pF of decoupling (48 pF plain and 64 pF through 5 ohm of rppd, thin-oxide PMOS with the gate on VSS) sits between VDD and VSS on the die (doc/notes/decoupling.md).
+     - stability and stability_band with the package at every corner; kick_open and kick_short (ring at OUT 20 ns after a kick into GIN, at most -20 dB); the planted fault tests/faults/decoupling_removed.patch, caught by supply_impedance
+     - met: mu at least 1.051 from 1 MHz to 20 GHz; kicks -42.98 to -64.99 dB (extracted, commit 31ebd78, doc/notes/decoupling.md)
+   * - U16
+     - 1 nH on VDD resonated with the 3.34 pF of decoupling at 2.76 GHz (53.6 ohm on the die's supply): gain fell by 5.4 dB at tt and NF reached 5.07 dB at ss_hot.
+     - The same decoupling holds the die's supply near 1.2 ohm at 2.44 GHz.
+     - supply_impedance (at most 20 ohm from 1 MHz to 20 GHz, every wire 30% longer); noise_figure and gain with the package at every corner; supply_rejection
+     - met for the impedance (12.9 to 13.4 ohm) and the gain, within 0.1 dB of ideal VDD and VSS wires at tt; NF at most 3.43 dB at ss_hot. supply_rejection is not met: +2.86 to +4.98 dB against -15 dB, because half the board's ripple appears on the die's VSS, under the input device (doc/notes/supply-rejection.md, listed in signoff/pending)
+   * - G1
+     - 60 pF of decoupling with half through 1 ohm left the bond-wire resonance at a Q of 13, and damped to a Q of 3 it raised the supply at 2.44 GHz to 2.1 ohm.
+     - 48 pF plain and 64 pF through 5 ohm, sized on a sweep of the split and the damping (doc/notes/decoupling.md).
+     - supply_impedance at every corner
+     - met: largest 12.94 to 13.37 ohm near 0.3 GHz, 1.18 to 1.28 ohm at 2.44 GHz (extracted, commit 31ebd78)

@@ -79,10 +79,10 @@ model/ensil_rf.va is a Verilog-A model of ensil_rf, compiled with OpenVAF (OpenV
 | Cell | Size (um) | Picture | Notes |
 |---|---|---|---|
 | ensil_iref | 200 x 148.4 | [doc/ensil_iref_layout.png](doc/ensil_iref_layout.png) | [doc/notes/layout-ensil-iref.md](doc/notes/layout-ensil-iref.md) |
-| ensil_rf | 200 x 150 | [doc/ensil_rf_layout.png](doc/ensil_rf_layout.png) | [doc/notes/layout-ensil-rf.md](doc/notes/layout-ensil-rf.md) |
-| ensil_amp | 200 x 318.4 | [doc/ensil_amp_layout.png](doc/ensil_amp_layout.png) | ensil_rf at (0, 0), ensil_iref at (0, 170), four TopMetal2 straps (VSS, IBC, IBO, VDD) |
+| ensil_rf | 200 x 255 | [doc/ensil_rf_layout.png](doc/ensil_rf_layout.png) | [doc/notes/layout-ensil-rf.md](doc/notes/layout-ensil-rf.md), [doc/notes/decoupling.md](doc/notes/decoupling.md) |
+| ensil_amp | 200 x 423.4 | [doc/ensil_amp_layout.png](doc/ensil_amp_layout.png) | ensil_rf at (0, 0), ensil_iref 20 um above it at (0, 275), four TopMetal2 straps (VSS, IBC, IBO, VDD) |
 
-`make layout` builds the three GDS files from layout/*.tcl, and signoff checks each with the kit's KLayout DRC deck, LVS against its schematic and a capacitance-only extraction. signoff/ensil.toml lists ensil_iref and ensil_rf with their layouts, so every row above runs on their extracted netlists. signoff/ensil_iref.toml, signoff/ensil_rf.toml and signoff/ensil_amp.toml hold each drawn cell on its own, and ensil_amp's holds the gain and stability rows on the extracted whole amplifier with the coils' models.
+`make layout` builds the three GDS files from layout/*.tcl. tools/supply_straps.py finds the narrowest cut of VDD and VSS from each pin to each device group of layout/supply_groups.toml and holds it to twice the group's current at ff_hot at the kit's DC current-density limits (tests/test_supply_straps.py, doc/notes/supply-straps.md), and layout/strap_operating_point.toml runs the amplifier with the straps' resistance in place (doc/notes/supply-strap-resistance.md). signoff checks each with the kit's KLayout DRC deck, LVS against its schematic and a capacitance-only extraction. signoff/ensil.toml lists ensil_iref and ensil_rf with their layouts, so every row above runs on their extracted netlists. signoff/ensil_iref.toml, signoff/ensil_rf.toml and signoff/ensil_amp.toml hold each drawn cell on its own, and ensil_amp's holds the gain and stability rows on the extracted whole amplifier with the coils' models.
 
 Runs outside CI are recorded in doc/crossings.md (every row at the crossings of the specification's ranges, `make crossings`) and doc/linearity.md (two-tone IIP3 and input P1dB, `make twotone` and `make compression`). The leaf schematics are drawn in doc/schematics/.
 
@@ -118,9 +118,9 @@ The project needs `signoff`, the sign-off tool of this design flow, which checks
 | layout/ | one Magic script for each drawn cell, and the script that runs them |
 | spiral/, coils/ | the coil tool and the coil and placement files |
 | model/ | the Verilog-A model of ensil_rf |
-| benches/ | ngspice testbenches, the gm and model command benches, the model's fitting code and the measurement scripts |
+| benches/ | ngspice testbenches, the package model and the LNA fixture that places the die in it, the gm and model command benches, the model's fitting code and the measurement scripts |
 | signoff/ | sign-off configurations, the specification's limits and the list of open items |
-| tools/ | the crossing runs, the layout rule measurement, EXTBlock for rppd, the model check, the datasheet and the pictures |
+| tools/ | the crossing runs, the layout rule measurement, the supply strap check and its operating point, EXTBlock for rppd, the model check, the datasheet and the pictures |
 | doc/ | datasheet, model and coil tool references, design review, design notes, crossings, linearity, pictures |
 | tests/ | pytest suites, test inputs in tests/cases and planted faults in tests/faults |
 
@@ -134,6 +134,8 @@ The leaf cells are sized as follows. ensil_iref is a constant-gm beta multiplier
 | tests/faults/startup_injector_on_pair_gate.patch | ensil_iref, schematic and layout | the startup_release row |
 | tests/faults/cin_one_unit.patch | ensil_rf, schematic and layout: CIN as one unit of four | the input_match row; the model bench's gain_db and s11_db move with it (21.35 to 19.04 dB and -17.43 to -4.57 dB at tt) |
 | tests/faults/ibo_strap_offset.patch | ensil_amp's layout | LVS of signoff/ensil_amp.toml |
+| tests/faults/decoupling_removed.patch | ensil_rf, schematic and layout: the 112 pF of PMOS decoupling left out | the supply_impedance row (47.2 ohm at tt, extracted, doc/notes/decoupling.md) |
+| tests/faults/iref_strap_tie_width.patch | ensil_iref's layout: its lower VSS line 0.3 um wide instead of 1 um | tools/supply_straps.py on ensil_iref (signoff/ensil_iref.toml) |
 
 ## Open items
 

@@ -104,9 +104,9 @@ The move must stay under 2%. It does at tt and ss_hot, and it does not at ff_hot
 
 The groups' currents agree with the ff_hot currents of layout/supply_groups.toml within 2.5%, which shows that the split copies put each device where its group is.
 
-## M1's current at ff_hot
+## M1's current at ff_hot with the first straps
 
-The move of +2.44% at ff_hot is a design failure of ensil_rf's VSS straps.
+The move of +2.44% at ff_hot was a design failure of ensil_rf's VSS straps as first drawn (commit 52e2f53).
 
 ### Cause
 
@@ -116,7 +116,7 @@ The bias group's resistance lies mostly in Via1, and the output group's mostly i
 
 ### Fix
 
-The fix is in ensil_rf's layout and is not made here. The bias group needs a VSS return of its own from the pin, with no metal shared with the output stage. Two edited copies of strapped.sp from the ff_hot run above (at 601c3cb, schematic, bias cross-check left out) show the margin:
+The bias group needs a lower VSS return from the pin, with less metal shared with the output stage. Two edited copies of strapped.sp from the ff_hot run above (at 601c3cb, schematic, bias cross-check left out) showed the margin:
 
 | Change to the strapped deck | M1 (mA) | Move (%) | Bias group's rise (mV) |
 |---|---|---|---|
@@ -124,7 +124,7 @@ The fix is in ensil_rf's layout and is not made here. The bias group needs a VSS
 | the branch between ensil_rf.output and ensil_rf.bias removed | 3.5219 | +0.89 | 2.26 |
 | every branch of ensil_rf's VSS halved | 3.5094 | +0.53 | 1.90 |
 
-Once the layout has changed, the bench above must be run again at tt, ss_hot and ff_hot.
+ensil_rf's VSS trunk was then drawn as a TopMetal1 plane under a TopMetal2 strap 12 um wide, with wider metal5 straps over the core (commit 7ef6ed1). The bias group's resistance fell from 2.12 to 1.29 ohm at 125 C, and the same bench at the five corners gives a move of +0.49 to +0.70% (schematic cells with the GDS of that commit). The note on the decoupling tables those runs.
 
 ## Limits of these figures
 
