@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rfmeas import OUTPUT, SOURCE, Z0, MeasureError, read_table
+from rfmeas import OUTPUT, SOURCE, Z0, MeasureError, print_figures, read_table
 
 LOW_TONE = 2.44e9
 HIGH_TONE = 2.45e9
@@ -167,8 +167,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"linearity: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -155,6 +155,12 @@ def deviation_pct(value, reference):
     return 100 * (value / reference - 1)
 
 
+def print_figures(figures):
+    """Figures as the benches' post scripts print them, one 'name = value' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rfmeas")
     parser.add_argument("kind", choices=["ac", "sp", "noise", "tone"])
@@ -175,8 +181,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"rfmeas: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from rfmeas import MeasureError, read_table
+from rfmeas import MeasureError, print_figures, read_table
 
 # Ringing is judged this long after the kick, against the largest excursion within FIRST_WINDOW of it.
 RING_DELAY = 20e-9
@@ -138,8 +138,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"supplymeas: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -28,6 +28,9 @@ try:
 except ImportError:
     db = None
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from layout_rules import RuleError, read_layout  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_GROUPS = ROOT / "layout" / "supply_groups.toml"
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -257,20 +260,10 @@ def read_groups(path):
 # layout
 
 def read_cell(path, name):
-    if db is None:
-        raise StrapError("the klayout Python module is not installed")
-    path = Path(path)
-    if not path.is_file():
-        raise StrapError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise StrapError(f"{path}: unreadable ({str(error).splitlines()[0]})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise StrapError(f"{path}: no cell {name}")
-    return layout, cell
+        return read_layout(path, name)
+    except RuleError as error:
+        raise StrapError(str(error)) from None
 
 
 def placements(layout, cell, name, trans=None):
