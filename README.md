@@ -30,45 +30,53 @@ The three spiral coils are not single-frequency pi models. They come from the pr
 
 ## Results
 
-Every figure in the first table comes from `signoff run signoff/ensil.toml` as .ci/run ran it on a clean clone on 2026-12-25 (commit 7523eef), with ensil_iref and ensil_rf as their extracted layouts (Magic, capacitance only), the two bias straps of ensil_amp as estimated 15 fF loads, and the coils as their fitted models. The model rows compare the Verilog-A model of ensil_rf, fitted in the same run at the same corner, with those extracted transistors. Every row is met at every corner, the three planted faults of the configuration are caught, and the run ended SIGNOFF PASS. Rows with samples give the lowest and highest of their 30 fixed-seed samples. .ci/run took 28 min 28 s on 8 cores from an empty build folder, while the transistors' two-tone record ran beside it on one of the cores. A later .ci/run on commit 8477fa6, which changed only documents and plot labels, took 24 min 9 s with the machine to itself and gave the same figures.
+Every figure in the first table comes from `signoff run signoff/ensil.toml` as .ci/run ran it on a clean clone on 2026-12-26 (commit 20cdba1), with ensil_iref and ensil_rf as their extracted layouts (Magic, capacitance only), the two bias straps of ensil_amp as estimated 15 fF loads, the coils as their fitted models, and the die in the package of the datasheet. The model rows compare the Verilog-A model of ensil_rf, fitted in the same run at the same corner, with those extracted transistors. Every row is met at every corner but supply_rejection, which is listed in signoff/pending, so the run ended SIGNOFF OPEN; the four planted faults of the configuration are caught. Rows with samples give the lowest and highest of their 30 fixed-seed samples. .ci/run took 39 min 10 s on 8 cores from an empty build folder, with the machine to itself.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_tt (dB) | at least 10 | 20.67 |  |  |  |  |
-| function (dB) | at least 10 | 20.67 | 18.67 | 18.06 | 21.36 | 20.75 |
-| noise_figure (dB) | at most 5 | 2.2 | 1.988 | 3.265 | 1.641 | 2.63 |
-| noise_figure_stretch (dB), stretch | at most 3.5 | 2.2 |  |  |  |  |
-| gain (dB) | at least 10 | 21.24 | 20.55 | 19.32 | 21.5 | 20.88 |
-| input_match (dB) | at most -8 | -17.35 | -16.39 | -18.49 | -15.98 | -15.38 |
-| stability | at least 1 | 1.069 | 1.074 | 1.074 | 1.064 | 1.064 |
+| function_tt (dB) | at least 10 | 19.79 |  |  |  |  |
+| function (dB) | at least 10 | 19.79 | 17.21 | 16.77 | 20.96 | 20.28 |
+| noise_figure (dB) | at most 5 | 2.294 | 2.118 | 3.458 | 1.68 | 2.693 |
+| noise_figure_stretch (dB), stretch | at most 3.5 | 2.294 |  |  |  |  |
+| gain (dB) | at least 10 | 20.6 | 19.49 | 18.27 | 21.28 | 20.58 |
+| input_match (dB) | at most -8 | -14.93 | -13.49 | -14.99 | -14.79 | -15.08 |
+| stability | at least 1 | 1.051 | 1.051 | 1.051 | 1.051 | 1.051 |
 | gm_corners (%) | -20 to 20 | 0 | -11.16 | -12.51 | 11.55 | 8.565 |
-| gm_mismatch (%) | -20 to 20 | -2.34 to 3.28 (30 samples, sigma 1.3) |  |  |  |  |
-| startup (us) | at most 2 | 0.7028 | 0.8525 | 0.8103 | 0.6147 | 0.6078 |
-| power (mW) | at most 10 | 6.311 |  |  |  |  |
-| model_gain (dB) | at most 0.5 | 0.107 | 0.004 | 0.164 | 0.107 | 0.171 |
-| model_iip3_stretch (dBm), stretch | at least -12 | -5.86 | -6.99 | -9.80 | -7.72 | -6.04 |
-| gm_mismatch_corners (%) | -20 to 20 |  |  | -14.3 to -10 (30 samples, sigma 0.97) | 8.73 to 15.5 (30 samples, sigma 1.5) |  |
+| gm_mismatch (%) | -20 to 20 | -5.388 to 2.875 (30 samples, sigma 1.8) |  |  |  |  |
+| startup (us) | at most 2 | 0.7029 | 0.8527 | 0.8102 | 0.6148 | 0.6077 |
+| power (mW) | at most 10 | 6.312 |  |  |  |  |
+| model_gain (dB) | at most 0.5 | 0.2592 | 0.1479 | 0.2732 | 0.2625 | 0.05796 |
+| model_iip3_stretch (dBm), stretch | at least -12 | -5.211 | -6.18 | -8.766 | -7.748 | -5.488 |
+| gm_mismatch_corners (%) | -20 to 20 |  |  | -16.66 to -10.31 (30 samples, sigma 1.3) | 5.264 to 14.91 (30 samples, sigma 2.1) |  |
 | startup_release | at least 0.9 | 0.9997 | 0.9988 | 0.9994 | 0.9998 | 0.9999 |
-| startup_mismatch (us) | at most 2 |  | 0.847 to 0.857 (30 samples, sigma 0.0023) |  |  |  |
+| startup_mismatch (us) | at most 2 |  | 0.8478 to 0.8579 (30 samples, sigma 0.0023) |  |  |  |
 | saturation_margin (mV) | at least 50 | 77.2 | 74.41 | 78.32 | 74.94 | 70.6 |
+| supply_current (mA) | at most 8 | 5.26 | 3.706 | 4.994 | 5.706 | 7.254 |
+| stability_band | at least 1.2 | 1.496 | 1.67 | 1.714 | 1.396 | 1.434 |
+| supply_rejection (dB) | at most -15 | 4.666 | 3.61 | 2.738 | 5.048 | 4.552 |
+| supply_impedance (ohm) | at most 20 | 13.09 | 12.95 | 13.21 | 13 | 13.38 |
+| kick_open (dB) | at most -20 | -49.77 | -50.68 | -43.01 | -59.25 | -49.7 |
+| kick_short (dB) | at most -20 | -60.51 | -56.96 | -59.65 | -63.04 | -64.96 |
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives pins, ratings, the electrical characteristics as min, typ and max over the corners, and the curves.
+supply_rejection is the gain from the board's side of VDD to OUT at 2.44 GHz. Half of the board's ripple appears on the die's VSS, because the decoupling's current returns through the VSS bond wire, and the substrate under the input transistor and the cascode gate's decoupling are referred to VSS while the input is referred to the board's ground through VSSRF. No size of decoupling changes this, and the three attempts in doc/notes/supply-rejection.md leave it at -1.7 dB at best (tt, an edited netlist that returns CVC to VSSRF, not drawn).
 
-Operating points and printed figures of the same run (extracted):
+Operating points and printed figures of the same run (extracted, in the package):
 
 | Quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| M1 drain current at the operating point (mA, ac bench) | 2.558 | 1.878 | 2.482 | 2.737 | 3.490 |
+| M1 drain current at the operating point (mA, ac bench) | 2.559 | 1.878 | 2.480 | 2.740 | 3.491 |
 | Vds of M1 and of the replica (V, gm bench) | 0.276, 0.247 | 0.228, 0.213 | 0.294, 0.267 | 0.265, 0.234 | 0.328, 0.280 |
-| Gain from VDD to OUT at 2.44 GHz (dB, ac bench, ideal supply) | 6.95 | 6.98 | 6.02 | 6.65 | 6.19 |
+| Power (mW, power bench) | 6.31 | 4.00 | 5.39 | 7.53 | 9.57 |
+| Die's supply impedance at 2.44 GHz, every wire 30% longer (ohm) | 1.22 | 1.25 | 1.28 | 1.18 | 1.20 |
+| Leakage of the decoupling (uA, its schematic alone) | 0.74 | 0.12 | 0.23 | 2.02 | 4.77 |
 
-The whole amplifier on its own extracted layout (`signoff run signoff/ensil_amp.toml`, same CI run) gives the same figures: gain 21.24, 20.55, 19.32, 21.50 and 20.88 dB and smallest mu 1.069, 1.074, 1.074, 1.064 and 1.064 at tt, ss_cold, ss_hot, ff_cold and ff_hot. DRC finds no violation in ensil_iref, ensil_rf or ensil_amp, and LVS matches all three (253, 284 and 537 devices).
+The whole amplifier on its own extracted layout (`signoff run signoff/ensil_amp.toml`, same CI run) gives the same figures: gain 20.60, 19.49, 18.27, 21.27 and 20.58 dB and smallest mu 1.051 at tt, ss_cold, ss_hot, ff_cold and ff_hot. DRC finds no violation in ensil_iref, ensil_rf or ensil_amp, and LVS matches all three. With every bond wire 30% longer or shorter at tt, gain stays within 20.36 to 20.98 dB, S11 at -13.6 dB or better and NF at 2.36 dB or less (doc/notes/bond-wire-spread.md, extracted). With the supply straps' resistance in place, M1's current moves by 0.49 to 0.70% over the five corners (doc/notes/decoupling.md, schematic cells).
 
-Linearity comes from the Verilog-A model at the five corners (model_iip3_stretch above, and `make model-sweeps` in doc/model.md) and from the transistors at tt: input P1dB -15.3 dBm on the schematic with the retuned core, and IIP3 -6.28 dBm from the two-tone record on the extracted cells, against -5.86 dBm on the model (`make model-check`, doc/model.md). The first linearity records, on the schematic before the retune, are in doc/linearity.md. At the crossings of the specification's ranges every row is met (doc/crossings.md, extracted).
+Linearity was recorded before the package: from the Verilog-A model at the five corners (`make model-sweeps` in doc/model.md) and from the transistors at tt, input P1dB -15.3 dBm on the schematic and IIP3 -6.28 dBm from the two-tone record on the extracted cells, against -5.86 dBm on the model (`make model-check`, doc/model.md). In the package, model_iip3_stretch above gives -8.77 to -5.21 dBm on the model, and the transistors' records have not been made again. The crossings of the specification's ranges (doc/crossings.md, extracted) were run on the amplifier before the package, and have not been run again.
 
 ![Gain and S11 at the five corners](doc/datasheet/gain_s11.png)
 
-The curves are the ac bench of the same run at the five corners (extracted), drawn by tools/datasheet.py (`make datasheet`). The smallest mu lies at 0.1 GHz at every corner.
+The curves are the ac bench of the same run at the five corners (extracted, in the package), drawn by tools/datasheet.py. The smallest mu lies at 1 MHz at every corner, where the mixer's 2 kohm sets it, and the smaller of mu and mu' where the amplifier has gain is 1.396 or more.
 
 ## Model
 
@@ -139,8 +147,11 @@ The leaf cells are sized as follows. ensil_iref is a constant-gm beta multiplier
 
 ## Open items
 
-`signoff run --release` was tried on each configuration on 2026-12-25. signoff/ensil.toml ends SIGNOFF PASS (commit 7523eef). signoff/ensil_rf.toml, signoff/ensil_iref.toml and signoff/ensil_amp.toml end SIGNOFF FAIL (commit bb763b8, whose three cell configurations and their benches are those of 7523eef), because the release bars allow nothing open and their lu_b and wide_space rows stand open as the tool item below.
+signoff/pending lists what is not met or not built, and CI prints it. It holds one unmet row and two tool items.
 
-signoff/pending lists what is not met or not built, and CI prints it. It holds two tool items and nothing else. The rows lu_b and wide_space of the three cell configurations stand open because signoff runs the rules bench at every corner and takes no figure from a command that reads the GDS rather than the extracted netlist, so tests/test_layout_drawn.py holds each drawn GDS to LU.b (at most 7.0 um against 20 um) and to no wide-line space error. For that reason the three cell configurations end SIGNOFF OPEN, and signoff/ensil.toml ends SIGNOFF PASS.
+- supply_rejection of signoff/ensil.toml is not met at any corner (+2.74 to +5.05 dB against at most -15 dB), for the reason given under Results. Three attempts are recorded in doc/notes/supply-rejection.md, and signoff/ensil.toml therefore ends SIGNOFF OPEN.
+- The rows lu_b and wide_space of the three cell configurations stand open because signoff runs the rules bench at every corner and takes no figure from a command that reads the GDS rather than the extracted netlist, so tests/test_layout_drawn.py holds each drawn GDS to LU.b (at most 20 um) and to no wide-line space error. For that reason the three cell configurations end SIGNOFF OPEN.
+
+`signoff run --release` was last tried on 2026-12-25, before the package, and has not been tried since. With supply_rejection open, signoff/ensil.toml cannot pass the release bars.
 
 Outside CI, the compression run at ss_cold on the transistors has not been made, and the transistors' compression has been run again only at tt on the schematic (doc/model.md). The model compresses 3.3 dB later than the transistors at tt (input P1dB -12.0 against -15.3 dBm), because it has no triode region for M3 (doc/notes/model-large-signal.md).

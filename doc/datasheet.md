@@ -36,7 +36,7 @@ ensil_amp:
 | VSS | supply | ground and substrate, also the substrate tie of every coil | 0 V |
 | VSSRF | ground | return of coil_ls (its P2 end) and of the RFIN diode to ground, bonded on its own; it taps no substrate | 0 V |
 | GIN | input | gate input of the core through CIN (four 20 x 20 um cap_cmim), to the P2 end of coil_lg | 0 V, held by the source through coil_lg |
-| SRC | inout | source of M1, to the P1 end of coil_ls, which returns M1's current to VSSRF | a few mV, M1's current in coil_ls and the VSSRF wire |
+| SRC | inout | source of M1, to the P1 end of coil_ls, which returns M1's current to VSSRF | 0.9 to 2.3 mV (1.4 mV at tt) |
 | DRN | inout | drain of the cascode, to the P2 end of coil_ld, which feeds it from VDD | VDD less 1.7 to 4.9 mV (2.9 mV at tt) |
 | OUT | output | drain of M3 through the coupling capacitors CO (four 17.5 x 17.5 um cap_cmim), to the mixer input | set by the load, 0 V into the 2 kohm of the testbenches |
 
@@ -50,7 +50,7 @@ ensil_lna:
 | RFIN | input | RF input from the 50 ohm antenna side, through the pad with its 2 kV ESD pair (diodevdd_2kv and diodevss_2kv) | 0 V, held by the source |
 | OUT | output | RF output to the mixer input (200 fF in parallel with 2 kohm), AC coupled | set by the load, 0 V into the 2 kohm of the testbenches |
 
-GIN and OUT have no DC path inside the IP, because CIN and the coupling capacitors block it. SRC and DRN differ from VSS and VDD only by the DC drop of coil_ls and coil_ld under M1's current (1.9 to 3.5 mA over the corners). The DC levels come from an operating point of the ac bench's deck as signoff wrote it for each corner in the run named under Electrical characteristics (extracted), run again in ngspice with `op` alone.
+GIN and OUT have no DC path inside the IP, because CIN and the coupling capacitors block it. SRC differs from the board's ground by the DC drop of coil_ls and the VSSRF wires, and DRN from the die's VDD by that of coil_ld, under M1's current (1.9 to 3.5 mA over the corners). The die's VSS sits 0.20 to 0.38 mV above the board's ground. The DC levels come from an operating point of the ac bench's deck as signoff wrote it for each corner in the run named under Electrical characteristics (extracted), run again in ngspice with `op` alone.
 
 ## Package
 
@@ -67,7 +67,7 @@ The RFIN and VSSRF wires are part of the input match, and coil_lg and coil_ls ar
 
 coil_ls and the RFIN diode to ground return on VSSRF, which has its own wires and taps no substrate, so that no supply or output current flows through the input's degeneration. With one ground wire shared by the input and the output stage, the amplifier oscillates near 2.5 GHz. The die carries 112 pF of decoupling between VDD and VSS as thin-oxide PMOS capacitors with the gate on VSS: 48 pF plain, which holds the die's supply near 1.2 ohm at 2.44 GHz, and 64 pF through 5 ohm of rppd, which damps the resonance of the decoupling with the VDD and VSS wires near 0.3 GHz.
 
-Half of any ripple on the board's side of VDD appears on the die's VSS, because the decoupling's current returns through the VSS wire. The substrate under the input transistor and the cascode gate's decoupling are referred to VSS, while the input is referred to the board's ground, so at 2.44 GHz the ripple reaches OUT with a gain near 0 dB (supply_rejection below). The board must keep VDD free of 2.4 GHz ripple to the level that the receiver needs.
+Half of any ripple on the board's side of VDD appears on the die's VSS, because the decoupling's current returns through the VSS wire. The substrate under the input transistor and the cascode gate's decoupling are referred to VSS, while the input is referred to the board's ground, so at 2.44 GHz the ripple reaches OUT with a gain of +2.7 to +5.0 dB over the corners (supply_rejection below, unmet against its -15 dB). The board must keep VDD free of 2.4 GHz ripple to the level that the receiver needs.
 
 ## Ratings
 
@@ -108,47 +108,58 @@ The five corners of the sign-off pair the process corner with the supply, temper
 
 ## Electrical characteristics
 
-The table is written by tools/datasheet.py from the report of one sign-off run (`make datasheet`, which reads build/signoff/ensil unless DATASHEET_RUN names another run folder). Min and max are taken over the five corners, or over the samples for a row with mismatch samples. Typ is the tt figure. Extracted means ensil_iref and ensil_rf as their extracted layouts (Magic, capacitance only) with the coils' fitted models, and model means the Verilog-A model of ensil_rf.
+The table is written by tools/datasheet.py from the report of one sign-off run (`make datasheet`, which reads build/signoff/ensil unless DATASHEET_RUN names another run folder). Min and max are taken over the five corners, or over the samples for a row with mismatch samples. Typ is the tt figure. Extracted means ensil_iref and ensil_rf as their extracted layouts (Magic, capacitance only) with the coils' fitted models, in the package stated above, and model means the Verilog-A model of ensil_rf in the same fixture. The supply_rejection row is not met, and signoff/pending lists it (see Package).
 
 <!-- begin electrical characteristics, generated by tools/datasheet.py (make datasheet) -->
-From `signoff run signoff/ensil.toml` (signoff 1.6c), finished 2026-12-25, verdict PASS.
+From `signoff run signoff/ensil.toml` (signoff 1.6c), finished 2026-12-26, verdict OPEN, open on supply_rejection.
 
 | Row | Quantity | Corners | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | Tone gain at 2.44 GHz after a 1 us supply ramp, transistors, typical corner | tt |  | 20.67 |  | dB | at least 10 | extracted |
-| function | Tone gain at 2.44 GHz after a 1 us supply ramp, transistors, every corner | all five | 18.06 | 20.67 | 21.36 | dB | at least 10 | extracted |
-| noise_figure | Noise figure at 2.44 GHz from a 50 ohm source at 290 K, coils included | all five | 1.641 | 2.2 | 3.265 | dB | at most 5 | extracted |
-| noise_figure_stretch | Noise figure at 2.44 GHz, typical corner (stretch) | tt |  | 2.2 |  | dB | at most 3.5 (stretch) | extracted |
-| gain | Voltage gain at 2.44 GHz from the source's available voltage to the output across 200 fF and 2 kohm | all five | 19.32 | 21.24 | 21.5 | dB | at least 10 | extracted |
-| input_match | Largest S11 from 2.40 to 2.48 GHz | all five | -18.49 | -17.35 | -15.38 | dB | at most -8 | extracted |
-| stability | Smallest Edwards-Sinsky stability factor mu from 0.1 to 20 GHz | all five | 1.064 | 1.069 | 1.074 |  | at least 1 | extracted |
+| function_tt | Tone gain at 2.44 GHz after a 1 us supply ramp, transistors, typical corner | tt |  | 19.79 |  | dB | at least 10 | extracted |
+| function | Tone gain at 2.44 GHz after a 1 us supply ramp, transistors, every corner | all five | 16.77 | 19.79 | 20.96 | dB | at least 10 | extracted |
+| noise_figure | Noise figure at 2.44 GHz from a 50 ohm source at 290 K, coils included | all five | 1.68 | 2.294 | 3.458 | dB | at most 5 | extracted |
+| noise_figure_stretch | Noise figure at 2.44 GHz, typical corner (stretch) | tt |  | 2.294 |  | dB | at most 3.5 (stretch) | extracted |
+| gain | Voltage gain at 2.44 GHz from the source's available voltage to the output across 200 fF and 2 kohm | all five | 18.27 | 20.6 | 21.28 | dB | at least 10 | extracted |
+| input_match | Largest S11 from 2.40 to 2.48 GHz | all five | -15.08 | -14.93 | -13.49 | dB | at most -8 | extracted |
+| stability | Smallest Edwards-Sinsky stability factor mu from 0.1 to 20 GHz | all five | 1.051 | 1.051 | 1.051 |  | at least 1 | extracted |
 | gm_corners | Core transconductance against its typical-corner value, untrimmed | all five | -12.51 | 0 | 11.55 | % | -20 to 20 | extracted |
-| gm_mismatch | Core transconductance against its typical value, 30 fixed-seed mismatch samples, untrimmed | 30 samples at tt | -2.34 |  | 3.284 | % | -20 to 20 | extracted |
-| startup | Reference current at 90% of its final value, counted from the start of a 1 us supply ramp from zero | all five | 0.6078 | 0.7028 | 0.8525 | us | at most 2 | extracted |
-| power | Total power drawn from the supply, settled | tt |  | 6.311 |  | mW | at most 10 | extracted |
-| model_gain | Model gain at 2.44 GHz against the extracted transistors at the same corner, absolute difference | all five | 0.004002 | 0.1072 | 0.1709 | dB | at most 0.5 | model |
-| model_iip3_stretch | Input-referred third-order intercept on the model (stretch) | all five | -9.797 | -5.859 | -5.859 | dBm | at least -12 (stretch) | model |
-| gm_mismatch_corners | Core transconductance against its typical value, 30 fixed-seed mismatch samples at ss_hot and at ff_cold, untrimmed | 30 samples at ss_hot and ff_cold | -14.29 |  | 15.46 | % | -20 to 20 | extracted |
+| gm_mismatch | Core transconductance against its typical value, 30 fixed-seed mismatch samples, untrimmed | 30 samples at tt | -5.388 |  | 2.875 | % | -20 to 20 | extracted |
+| startup | Reference current at 90% of its final value, counted from the start of a 1 us supply ramp from zero | all five | 0.6077 | 0.7029 | 0.8527 | us | at most 2 | extracted |
+| power | Total power drawn from the supply, settled | tt |  | 6.312 |  | mW | at most 10 | extracted |
+| model_gain | Model gain at 2.44 GHz against the extracted transistors at the same corner, absolute difference | all five | 0.05796 | 0.2592 | 0.2732 | dB | at most 0.5 | model |
+| model_iip3_stretch | Input-referred third-order intercept on the model (stretch) | all five | -8.766 | -5.211 | -5.211 | dBm | at least -12 (stretch) | model |
+| gm_mismatch_corners | Core transconductance against its typical value, 30 fixed-seed mismatch samples at ss_hot and at ff_cold, untrimmed | 30 samples at ss_hot and ff_cold | -16.66 |  | 14.91 | % | -20 to 20 | extracted |
 | startup_release | Reference current 1 us after the loop is released from zero current with the supply already up, as a fraction of its settled value | all five | 0.9988 | 0.9997 | 0.9999 |  | at least 0.9 | extracted |
-| startup_mismatch | Reference current at 90% of its final value after a 1 us supply ramp, 30 fixed-seed mismatch samples | 30 samples at ss_cold | 0.8468 |  | 0.8573 | us | at most 2 | extracted |
+| startup_mismatch | Reference current at 90% of its final value after a 1 us supply ramp, 30 fixed-seed mismatch samples | 30 samples at ss_cold | 0.8478 |  | 0.8579 | us | at most 2 | extracted |
 | saturation_margin | Smallest Vds less vdss over MR1, MR2, M1, M2, MD, M3, MPC and MPO, from the operating point | all five | 70.6 | 77.2 | 78.32 | mV | at least 50 | extracted |
+| supply_current | Supply current drawn from the board, settled after a 1 us supply ramp, in the package | all five | 3.706 | 5.26 | 7.254 | mA | at most 8 | extracted |
+| stability_band | Smallest of mu and mu' over the frequencies where the gain is above 0 dB, in the package | all five | 1.396 | 1.496 | 1.714 |  | at least 1.2 | extracted |
+| supply_rejection | Gain from the board side of VDD to OUT across the load at 2.44 GHz, input quiet, in the package | all five | 2.738 | 4.666 | 5.048 | dB | at most -15 | extracted |
+| supply_impedance | Largest impedance between the die's VDD and VSS from 1 MHz to 20 GHz, every bond wire 30% longer | all five | 12.95 | 13.09 | 13.38 | ohm | at most 20 | extracted |
+| kick_open | Ring at OUT 20 ns after a 50 ps current kick into GIN against its first peak, RFIN open on the board | all five | -59.25 | -49.77 | -43.01 | dB | at most -20 | extracted |
+| kick_short | Ring at OUT 20 ns after a 50 ps current kick into GIN against its first peak, RFIN shorted on the board | all five | -64.96 | -60.51 | -56.96 | dB | at most -20 | extracted |
 
 Printed by the benches of the same run, at the five corners:
 
 | Figure | Quantity | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| ac.id_m1_ma | M1 drain current at the operating point | 1.878 | 2.558 | 3.49 | mA | extracted |
-| gm.gm_ms | Transconductance of M1 | 26.79 | 30.62 | 34.16 | mS | extracted |
+| ac.id_m1_ma | M1 drain current at the operating point | 1.878 | 2.559 | 3.491 | mA | extracted |
+| gm.gm_ms | Transconductance of M1 | 26.8 | 30.63 | 34.16 | mS | extracted |
 | gm.vds_m1_v | Vds of M1 | 0.2282 | 0.2759 | 0.3277 | V | extracted |
 | gm.vds_replica_v | Vds of the replica | 0.213 | 0.2471 | 0.2802 | V | extracted |
-| function.vds_m3_v | Vds of M3 | 0.9272 | 1.068 | 1.196 | V | extracted |
+| function.vds_m3_v | Vds of M3 | 0.9153 | 1.055 | 1.188 | V | extracted |
 | startup.iref_ua | Reference current into IBC, settled | 478.1 | 643.1 | 863.2 | uA | extracted |
 | startup.ibc_headroom_v | VDD less the IBC voltage of the reference | 0.26 | 0.4148 | 0.586 | V | extracted |
-| ac.s11_best_ghz | Frequency of the best input match | 2.44 | 2.48 | 2.54 | GHz | extracted |
-| ac.supply_gain_db | Gain from VDD to OUT at 2.44 GHz, input quiet | 6.019 | 6.954 | 6.984 | dB | extracted |
-| sp.mu_min_ghz | Frequency of the smallest mu | 0.1 | 0.1 | 0.1 | GHz | extracted |
-| function.out_mv | Output amplitude for a -40 dBm tone | 25.31 | 34.15 | 36.98 | mV | extracted |
+| ac.s11_best_ghz | Frequency of the best input match | 2.39 | 2.44 | 2.5 | GHz | extracted |
+| sp.mu_min_ghz | Frequency of the smallest mu | 0.001 | 0.001 | 0.001 | GHz | extracted |
+| sp.mu_band_min_ghz | Frequency of the smallest mu or mu' where the gain is above 0 dB | 1.549 | 1.622 | 1.738 | GHz | extracted |
+| supply_impedance.z_max_ghz | Frequency of the die's largest supply impedance, bond wires 30% longer | 0.2888 | 0.3024 | 0.3167 | GHz | extracted |
+| supply_impedance.z_2g44_ohm | Die's supply impedance at 2.44 GHz, bond wires 30% longer | 1.178 | 1.222 | 1.275 | ohm | extracted |
+| supply_impedance.decap_leak_ua | Leakage of the on-die decoupling | 0.1162 | 0.7394 | 4.77 | uA | extracted |
+| function.out_mv | Output amplitude for a -40 dBm tone | 21.81 | 30.87 | 35.34 | mV | extracted |
 <!-- end electrical characteristics -->
+
+The stability row's smallest mu lies at 1 MHz, the start of the sp bench's sweep, where the mixer's 2 kohm sets it, and the sweep runs to 20 GHz. The decoupling's leakage is that of the schematic of ensil_decap, placed alone across the supply in the supply_impedance bench.
 
 The rows of the Verilog-A model (model_gain and model_iip3_stretch) come from the model bench, which fits the model of ensil_rf at each corner to port runs of the extracted ensil_iref and ensil_rf and then runs the transistors and the model in the same LNA fixture. [model.md](model.md) gives the model's equations, its extraction and its figures at every corner.
 
@@ -158,7 +169,7 @@ Every curve below comes from the run named above the table and is drawn by tools
 
 ![Gain and S11 at the five corners](datasheet/gain_s11.png)
 
-Gain is the voltage gain from the source's available voltage to OUT across the mixer load, and S11 is taken at RFIN against 50 ohm (ac bench, extracted).
+Gain is the voltage gain from the source's available voltage to OUT across the mixer load, and S11 is taken at the board's side of the RFIN wire against 50 ohm (ac bench, extracted, in the package).
 
 ![Noise figure at the five corners](datasheet/noise_figure.png)
 
@@ -166,7 +177,7 @@ The noise bench runs .noise from 1 to 5 GHz (41 points) beside its row's run at 
 
 ![Stability factor mu at the five corners](datasheet/stability.png)
 
-mu is the Edwards-Sinsky factor from the two-port S-parameters with 50 ohm at RFIN and OUT, 0.1 to 20 GHz (sp bench, extracted).
+mu is the Edwards-Sinsky factor from the two-port S-parameters with 50 ohm at RFIN_BOARD (the board's side of the RFIN wire) and across OUT and the die's VSS, 1 MHz to 20 GHz (sp bench, extracted, in the package).
 
 ![Start-up of the reference at the five corners](datasheet/startup.png)
 
@@ -178,7 +189,7 @@ L and Q of each coil are seen into P1 with P2 grounded, at the typical corner an
 
 ![Compression and two-tone products, model and transistors](datasheet/linearity.png)
 
-Compression (left) and the two-tone products (right, tones at 2.44 and 2.45 GHz) on the Verilog-A model at the five corners come from `make model-sweeps`, and the transistors' points at tt from the runs of [model.md](model.md) (two-tone on the extracted cells, compression on the schematic). Up to -26 dBm a tone the model's products are those of its fitted third-order terms. Above that the stages reach their swing limits, and the model compresses 3.3 dB later than the transistors at tt (input P1dB -12.0 against -15.3 dBm), because M3's drain leaves saturation in the LNA and the model does not describe that. At ss_hot M3's limit lies at the end of its search, so above -10 dBm the model's gain there rises again and means nothing. The transistors' two-tone intercept at tt is -6.28 dBm, and the model's -5.86 dBm. The figures are tabled in [model.md](model.md) and [linearity.md](linearity.md).
+This figure predates the package, the decoupling and the retuned coils: it was drawn from runs of 2026-12-25 and has not been made again. Compression (left) and the two-tone products (right, tones at 2.44 and 2.45 GHz) on the Verilog-A model at the five corners come from `make model-sweeps`, and the transistors' points at tt from the runs of [model.md](model.md) (two-tone on the extracted cells, compression on the schematic). Up to -26 dBm a tone the model's products are those of its fitted third-order terms. Above that the stages reach their swing limits, and the model compresses 3.3 dB later than the transistors at tt (input P1dB -12.0 against -15.3 dBm), because M3's drain leaves saturation in the LNA and the model does not describe that. At ss_hot M3's limit lies at the end of its search, so above -10 dBm the model's gain there rises again and means nothing. The transistors' two-tone intercept at tt is -6.28 dBm, and the model's -5.86 dBm. The figures are tabled in [model.md](model.md) and [linearity.md](linearity.md).
 
 ## Schematics and layout
 
@@ -194,8 +205,8 @@ The four leaf cells are xschem schematics, with the reason for each size written
 | Cell | Size (um) | Layout |
 |---|---|---|
 | ensil_iref | 200 x 148.4 | [ensil_iref_layout.png](ensil_iref_layout.png) |
-| ensil_rf | 200 x 150 | [ensil_rf_layout.png](ensil_rf_layout.png) |
-| ensil_amp | 200 x 318.4 | [ensil_amp_layout.png](ensil_amp_layout.png) |
+| ensil_rf | 200 x 255 | [ensil_rf_layout.png](ensil_rf_layout.png) |
+| ensil_amp | 200 x 423.4 | [ensil_amp_layout.png](ensil_amp_layout.png) |
 
 Every RF route and the landing pads of the three coils (TopMetal2) lie inside ensil_rf, at the edges where coils/placement.toml puts the coils. ensil_amp joins its two cells with four TopMetal2 straps (VSS, IBC, IBO, VDD). DRC (the kit's KLayout deck) and LVS of each cell are checked by its own configuration (signoff/ensil_iref.toml, signoff/ensil_rf.toml, signoff/ensil_amp.toml). The run behind this datasheet did not include them, and the README records their last result.
 
