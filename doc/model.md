@@ -19,6 +19,7 @@ The model is continuous-time only, with no cross, timer, transition, idtmod or a
 | coupling into the output stage | c_c from DRN to g3, c_g3 and r_b from g3 to VSS, c_gd3 from g3 to ld | c_c, c_g3, r_b, c_gd3 |
 | M3 | i3 = stage(V(g3)), from ld to VSS | id3, gm3, gm3_2, gm3_3, lim3 |
 | load | g_ld from VDD to ld, c_ld to VSS, c_o from ld to OUT | g_ld, c_ld, c_o |
+| supply decoupling | c_dd and g_dd from VDD to VSS, and c_dr through r_dr from VDD to VSS (inner node damped) | c_dd, c_dr, r_dr, g_dd |
 
 Each stage's current is the fitted polynomial id + gm v + a2 v^2 + a3 v^3 about its bias. For a large drive the gate swing v is limited at lim1 or lim3 by v / (1 + (v / lim)^12)^(1/12), which is flat to the 13th order and so leaves the fitted terms as they are, and the current is then held at or above zero by a smooth ramp whose corner is a fiftieth of the bias. M2 is taken with M1's transconductance, because only the time constant of its source node shows at the pins.
 
@@ -30,8 +31,9 @@ At each corner the bench writes one deck with signoff's header and netlist of th
 
 | Run | Gives |
 |---|---|
-| operating point, checked against a 4 us transient within 5% | id1 (SRC), id3 (the supply pin of ensil_rf), r_ibc and r_ibo (voltage over current at IBC and IBO) |
+| operating point, checked against a settled transient within 5% (benches/bias_check.spice) | id1 (SRC), id3 (the supply pin of ensil_rf), r_ibc and r_ibo (voltage over current at IBC and IBO) |
 | four ac runs, one pin driven at a time, 1 MHz to 10 GHz, 20 points a decade | the 4 x 4 Y-parameters at GIN, SRC, DRN and OUT |
+| an ac run with ripple on ensil_rf's own VDD pin, every other pin held | the admittance into VDD, from which the decoupling's branches are fitted |
 | GIN driven at 2.44 GHz with 15, 30 and 60 mV, 7 periods | M1's a2 and a3 (gm1_2, gm1_3) from the current into DRN |
 | DRN driven at 2.44 GHz with 30, 60 and 120 mV about VDD, 7 periods | M3's a2 and a3 (gm3_2, gm3_3) from the current into OUT |
 | GIN driven with 0.2 V and DRN with 0.8 V, 7 periods | the swing limits lim1 and lim3, from the compression of the tone at those drives |
@@ -40,11 +42,15 @@ The linear parameters are fitted to the Y-parameters by least squares in benches
 
 The odd-order terms cannot come from a DC sweep, because CIN and CC block DC at the pins and the gates are fed through about 21 kohm, so the drive is at RF. The fitted linear network carries each drive to the stage's controlling voltage and each current back to the observed pin. a2 comes from the second harmonic at the lowest level. a3 comes from the change of the tone's own transfer with level, fitted against the square of the level with a fifth-order term beside it, less the a2 squared products that the network returns to the controlling voltage at DC and at twice the tone. The third harmonic is not used for a3, because at 7.3 GHz it mostly carries the device's nonlinear capacitances (doc/notes/model-odd-terms.md). Each swing limit is searched from 0.2 to 20 times 2 id / gm (the overdrive of a square-law device at that bias) for the value at which the model's tone at the large drive falls as far below its small-signal value as the transistors' does, and the bench prints how many limits lie at an end of that search (limits_at_search_end).
 
+In the package the die's supply is no longer held by an ideal source, so the model carries ensil_rf's own decoupling. fit_supply in benches/modelfit.py takes the admittance into VDD, less what the fitted tank and output load already carry there, and fits a plain capacitance, a damped one through its resistance and a conductance (48.8 pF, 61.4 pF through 5.0 ohm at tt, against the 48 pF, 64 pF and 5 ohm drawn). Without these branches the model's gain stood 1.3 dB above the transistors' at tt in the package.
+
 The fitted parameters describe the pins, and where two elements only show together at the pins the fit may split them differently from the drawn devices. c_in, for example, is 1.19 pF at tt against 2.4 pF drawn, and c_c and c_g3 trade against each other from corner to corner. tests/test_modelfit.py recovers a known network from its own Y-parameters (gm1 within 2%, c_o within 5%, Y within 0.5% in the band), recovers known a2 and a3 from synthetic drives, and fails on missing or garbled input.
 
 ## Figures
 
 The model bench runs the transistors (ensil_amp from the listed cells) and the model in the LNA fixture, each with an ac run from 2.40 to 2.48 GHz, and the model alone in the transistors' two-tone testbench (2.44 and 2.45 GHz, -40, -36 and -32 dBm each, 300 ns from the operating point, from 99 ns). Its decks use benches/ensil_amp_model.spice, which leaves ensil_iref out of the model's runs, because the model takes its bias from its parameters and the reference's transistors would slow every time step (doc/notes/model-reference-left-out.md).
+
+In the package, the CI run of commit 20cdba1 gives gain_error_db of 0.26, 0.15, 0.27, 0.26 and 0.06 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot and model IIP3 of -5.21 to -8.77 dBm (README). The figures below were made before the package and the decoupling, and the sweeps have not been run again since.
 
 Figures of `make model-sweeps` (benches/model_sweeps.toml, the same bench with the sweeps below, extracted ensil_iref and ensil_rf at the five corners, commit 7523eef, 2026-12-25):
 
