@@ -10,8 +10,8 @@ vss_rf VSS_RF 0 0
 vibc IBC IBC_RF 0
 vibo IBO IBO_RF 0
 xiref VDD_IREF VSS_IREF IBC IBO ensil_iref
-xrf VDD_RF VSS_RF IBC_RF IBO_RF GIN SRC DRN OUT ensil_rf
-xcoils RFIN GIN SRC 0 VDD DRN ensil_coils
+xrf VDD_RF VSS_RF 0 IBC_RF IBO_RF GIN SRC DRN OUT ensil_rf
+xcoils RFIN GIN SRC 0 0 VDD DRN ensil_coils
 rsource RFIN 0 50
 cload OUT 0 200f
 rload OUT 0 2k
