@@ -4,14 +4,6 @@ load ensil_iref -silent
 snap internal
 source [file join [file dirname [info script]] rows.tcl]
 
-# n-well tie, painted as subconn_draw paints a substrate tie
-proc well_tie {x1 y1 x2 y2} {
-    rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-    rect nsc $x1 $y1 $x2 $y2
-    rect nsd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
-}
-
 # NMOS rows
 #
 # The unit group is M1's (sg13_lv_nmos w 1 l 0.13 nf 4) at a pitch of 2.7 um. Drains leave

@@ -456,12 +456,6 @@ stack 2 5 56.0 96.9 58.0 97.6
 # Three rows of the plain bank under four of the damped one, eight PMOS units a row, and between
 # the banks one rppd unit under each column from DAMP to VSS. Metal5 stripes join the rows: VDD
 # from the trunk at the top, VSS from the trunk at the bottom, DAMP from the resistors.
-proc well_tie {x1 y1 x2 y2} {
-    rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-    rect nsc $x1 $y1 $x2 $y2
-    rect nsd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect metal1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
-}
 
 set decap_x 8.0
 set decap_pitch 23.5
