@@ -126,6 +126,7 @@ def compression_level(level, vdd):
 SWEEP_TWOTONE = tuple(range(-40, -10, 2))
 SWEEP_COMPRESSION = tuple(range(-36, -2, 2))
 
+
 def characterise_deck(header, netlist, vdd):
     ac = "\n".join(AC_DRIVE.format(port=f"v{name}", name=name, currents=PORT_CURRENTS)
                    for name in ("gin", "src", "drn", "out"))
