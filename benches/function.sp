@@ -8,8 +8,7 @@ vdd VDD_BOARD 0 dc 0 pwl(0 0 1u {vdd})
 xpackage RFIN_BOARD VDD_BOARD RFIN VDD VSS VSSRF ensil_package
 xlna VDD VSS VSSRF RFIN OUT ensil_lna
 
-* -40 dBm available from 50 ohm (3.162 mV), from 2.9 us, six time constants of the gate filter
-* after the ramp
+* -40 dBm available from 50 ohm (3.162 mV), tone from 2.9 us, before M1's bias has settled
 vin P1 0 dc 0 sin(0 6.3246m 2.44e9 2.9u)
 rsource P1 RFIN_BOARD 50
 xesdp VDD RFIN VSS diodevdd_2kv
@@ -22,8 +21,7 @@ rload OUT VSS 2k
 .control
 set wr_singlescale
 set wr_vecnames
-* steps up to 10 ns before the tone, which the error control then shortens; the tone gives the
-* same gain as steps of 0.4 ns throughout, in three quarters of the time
+* steps up to 10 ns, shortened by the error control, whose steps in the fit window damp the tone
 tran 10n 3u 2.98u 10n
 wrdata tone.txt v(out,vss)
 

@@ -58,6 +58,8 @@ Every figure in the first table comes from `signoff run signoff/ensil.toml` as .
 | kick_open (dB) | at most -20 | -49.77 | -50.68 | -43.01 | -59.25 | -49.7 |
 | kick_short (dB) | at most -20 | -60.51 | -56.96 | -59.65 | -63.04 | -64.96 |
 
+The function rows fit the tone over 2.98 to 3.0 us after the start of the supply ramp. At that time M1's bias has not settled, and the time step is left to the simulator's error control, which damps the tone. The rows show that the amplifier works after a cold start but understate its gain, which the gain row gives. M1's bias settles through the gate filter more slowly than the reference, and its settling time is not characterised.
+
 supply_rejection is the gain from the board's side of VDD to OUT at 2.44 GHz. Half of the board's ripple appears on the die's VSS, because the decoupling's current returns through the VSS bond wire, and the substrate under the input transistor and the cascode gate's decoupling are referred to VSS while the input is referred to the board's ground through VSSRF. No size of decoupling changes this, and the three attempts in doc/notes/supply-rejection.md leave it at -1.7 dB at best (tt, an edited netlist that returns CVC to VSSRF, not drawn).
 
 Operating points and printed figures of the same run (extracted, in the package):

@@ -18,7 +18,7 @@ ENSIL is a 2.44 GHz low-noise amplifier for the receiver of an industrial wirele
    +----------------------+-----------------------------------------------------+---------+
                           | IBC         | SRC                                   | IBO
                           |         [ coil_ls ]                                 |
-                          |            VSS                                      |
+                          |           VSSRF                                     |
                        +--+-----------------------------------------------------+--+
                        | ensil_iref  constant-gm beta multiplier with start-up       |
                        +-------------------------------------------------------------+
@@ -158,6 +158,8 @@ Printed by the benches of the same run, at the five corners:
 | supply_impedance.decap_leak_ua | Leakage of the on-die decoupling | 0.1162 | 0.7394 | 4.77 | uA | extracted |
 | function.out_mv | Output amplitude for a -40 dBm tone | 21.81 | 30.87 | 35.34 | mV | extracted |
 <!-- end electrical characteristics -->
+
+The function rows and function.out_mv fit the tone over 2.98 to 3.0 us after the start of the supply ramp. At that time M1's bias has not settled, and the time step is left to the simulator's error control, which damps the tone. These figures show that the amplifier works after a cold start but understate its gain, which the gain row gives. M1's bias settles through the gate filter more slowly than the reference, and its settling time is not characterised.
 
 The stability row's smallest mu lies at 1 MHz, the start of the sp bench's sweep, where the mixer's 2 kohm sets it, and the sweep runs to 20 GHz. The decoupling's leakage is that of the schematic of ensil_decap, placed alone across the supply in the supply_impedance bench.
 
